@@ -13,7 +13,7 @@ iphoton 0 photon pwl(0 0 5n 0 5.02n 1m 5.12n 1m 5.14n 0
 * one photon 0.2 ns into the first rearm
 vrearm_window rearm_window 0 pwl(0 0 10n 0 10.1n 1 58n 1 58.1n 0)
 
-* Bench-only light source: one photon 0.5 ns after a later rearm falls,
+* Bench-only light source: a photon 0.5 ns after each rearm that ends before 150 ns,
 * just after the diode is armed again.
 brearm_low rearm_low 0 v = v(xchannel.rearm) < {vq/2} ? 1 : 0
 tdelay_c rearm_low 0 rearm_low_late 0 z0=50 td=0.5n
@@ -21,7 +21,7 @@ rdelay_c rearm_low_late 0 50
 bdelay_buffer_c rearm_low_late_buffered 0 v = v(rearm_low_late)
 tdelay_d rearm_low_late_buffered 0 rearm_low_later 0 z0=50 td=0.1n
 rdelay_d rearm_low_later 0 50
-vrearm_end_window rearm_end_window 0 pwl(0 0 59n 0 59.1n 1 150n 1 150.1n 0)
+vrearm_end_window rearm_end_window 0 pwl(0 0 10n 0 10.1n 1 150n 1 150.1n 0)
 bphoton_rearmed 0 photon i = 1m * v(rearm_end_window) * (v(rearm_low_late) > 0.5 ? 1 : 0) * (v(rearm_low_later) < 0.5 ? 1 : 0)
 
 .tran 5p 290n

@@ -22,11 +22,26 @@ iphoton 0 photon pwl(0 0 4.2u 0 4.20002u 1m 4.20012u 1m 4.20014u 0)
 
 .control
 save v(out) v(monitor) v(xchannel.hold) v(xchannel.busy) v(xchannel.rearm)
-set errors_so_far = 0
+set order_runs = ( )
 foreach order 0 1
   alterparam ramp_order = $order
   reset
   run
+  set order_runs = ( $order_runs $curplot )
+end
+
+* vq left off with the SPAD biased: recorded, not judged
+alterparam ramp_order = 2
+reset
+run
+meas tran vq_off_monitor avg v(monitor) from=4.3u to=4.4u
+let vq_off_avalanche_ua = vq_off_monitor * 1e3
+set vq_off_current = "$&vq_off_avalanche_ua"
+
+* The edge script loads as a circuit of its own, so every run is made before it is first used.
+set errors_so_far = 0
+foreach run_plot $order_runs
+  setplot $run_plot
 
   * nothing may rise before the photon
   let edge_from = 0
@@ -55,16 +70,10 @@ foreach order 0 1
   let order_errors = early + abs(edge_count - 1)
   let errors_now = $errors_so_far + order_errors
   set errors_so_far = "$&errors_now"
-  echo "order $order: $&early early edges, $&edge_count out edges after the photon"
+  echo "run $run_plot: $&early early edges, $&edge_count out edges after the photon"
 end
 
-* vq left off with the SPAD biased: recorded, not judged
-alterparam ramp_order = 2
-reset
-run
-meas tran vq_off_monitor avg v(monitor) from=4.3u to=4.4u
-let vq_off_avalanche_ua = vq_off_monitor * 1e3
-
 let errors = $errors_so_far
+let vq_off_avalanche_ua = $vq_off_current
 print errors vq_off_avalanche_ua
 .endc
