@@ -54,7 +54,7 @@ xclear_n_n2 clear_n power_clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.
 
 * recovery latch
 * Set by timeout only while busy is high, and held while detect is high and
-* the limit has not run out. timeout reaches only NMOS gates because it swings
+* the long recovery timer has not run out. timeout reaches only NMOS gates because it swings
 * to vdd, so a long keeper holds recovery_n high through the hold-off.
 xrecovery_set1 recovery_n timeout recovery_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ gate at vdd 1.62 V
 xrecovery_set2 recovery_a busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ same stack
@@ -70,10 +70,21 @@ xrecovery_keep recovery_n recovery vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 xrecovery_inv_p recovery recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ light, off the timed paths
 xrecovery_inv_n recovery recovery_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ same
 
-* rearm limit
-* A starved pull-down on a gate capacitor delays only the rising edge of rearm.
-xlimit_p limit_slow rearm vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ fast restore after rearm
-xlimit_n limit_slow rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ rearm held for at most 1.3 ns, tt
+* recovery timers
+* Two starved pull-downs on gate capacitors, both timed from the rise of
+* recovery. The short one ends rearm once the reset has had time to bring the
+* anode back at the weakest corner. The long one ends recovery if detect is
+* still high then, which happens only when a photon is held by the reset, so
+* busy sets on it as a level. A normal cycle ends recovery on detect low well
+* before the long one runs out.
+xstop_p stop_slow recovery vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ fast restore after recovery
+xstop_n stop_slow recovery vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ rearm width about 1.1 ns, tt
+xstop_c vss stop_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ about 12 fF of gate
+xstop_inv_p rearm_stop stop_slow vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ squares the ramp
+xstop_inv_n rearm_stop stop_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ same
+
+xlimit_p limit_slow recovery vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ fast restore after recovery
+xlimit_n limit_slow recovery vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ recovery ends by 1.8 ns after rearm rises, tt
 xlimit_c vss limit_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ about 12 fF of gate
 xlimit_inv1_p limit limit_slow vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ squares the ramp
 xlimit_inv1_n limit limit_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ same
@@ -87,11 +98,13 @@ xseen_p quench_seen_n quench_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2
 xseen_n quench_seen_n quench_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ same
 
 * rearm driver
-* rearm = recovery and quench_n confirmed high
-xrearm_p1 rearm_a quench_seen_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ 20 fF reset gate
-xrearm_p2 rearm recovery_n rearm_a vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ same
+* rearm = recovery and quench_n confirmed high and not rearm_stop
+xrearm_p1 rearm_a quench_seen_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13 $ reset gate and wire, about 25 fF, three in series
+xrearm_p2 rearm_b recovery_n rearm_a vq sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13 $ same
+xrearm_p3 rearm rearm_stop rearm_b vq sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13 $ same
 xrearm_n1 rearm quench_seen_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ off edge not timed
 xrearm_n2 rearm recovery_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ ends rearm on recovery_n
+xrearm_n3 rearm rearm_stop vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ ends rearm on the short timer
 
 * hold gate, vdd side
 * hold = out and not vq_low

@@ -6,36 +6,39 @@
 xclamp anode vdd input vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * first inverter pull-up
-* weak: sets the trip point against three legs, 6 to 10 uA while the input is clamped
-xload first input vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak: sets the trip point against three legs, 11 to 23 uA while the input is clamped
+* l=0.5 rather than longer, for a faster release after rearm
+xload first input vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * native pull-down legs
 * Every leg has the same series switch, even the ones that are always on, so
 * the legs match and each trim step moves the trip point by a whole leg.
-* native l=1 (not 0.9) keeps the leakage at rest under 0.5 uA at ff 85 C
-xnative0 first input leg0 vss sky130_fd_pr__nfet_05v0_nvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xswitch0 leg0 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnative1 first input leg1 vss sky130_fd_pr__nfet_05v0_nvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xswitch1 leg1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* legs of 1.1 um, twice the smallest, to speed the release
+* native l=1 (not 0.9) keeps the leakage at rest under 0.7 uA at ff 85 C
+xnative0 first input leg0 vss sky130_fd_pr__nfet_05v0_nvt w=1.1 l=1 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xswitch0 leg0 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnative1 first input leg1 vss sky130_fd_pr__nfet_05v0_nvt w=1.1 l=1 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xswitch1 leg1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * leg on while th0 is low
-xnative2 first input leg2 vss sky130_fd_pr__nfet_05v0_nvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xswitch2 leg2 th0_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnative2 first input leg2 vss sky130_fd_pr__nfet_05v0_nvt w=1.1 l=1 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xswitch2 leg2 th0_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * two legs on while th1 is high
-xnative3 first input leg3 vss sky130_fd_pr__nfet_05v0_nvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xswitch3 leg3 th1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnative4 first input leg4 vss sky130_fd_pr__nfet_05v0_nvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xswitch4 leg4 th1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnative3 first input leg3 vss sky130_fd_pr__nfet_05v0_nvt w=1.1 l=1 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xswitch3 leg3 th1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnative4 first input leg4 vss sky130_fd_pr__nfet_05v0_nvt w=1.1 l=1 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xswitch4 leg4 th1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * th0 inverter
 xth0p th0_n th0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xth0n th0_n th0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output inverter
-* p 1.5 um drives the control input and wire (8 fF) in about 0.1 ns; n small to keep first light
-xoutp detect first vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xoutn detect first vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* drives the control's detect input, about 17 fF with wire
+* n 1.5 um: detect must fall well before the control's recovery limit runs out
+xoutp detect first vq vq sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoutn detect first vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * estimated wire loads
 cwire_input input vss 1f
