@@ -12,6 +12,7 @@ iphoton 0 photon pwl(0 0 5n 0 5.02n 1m 5.12n 1m 5.14n 0
 
 * one photon 0.2 ns into the first rearm
 vrearm_window rearm_window 0 pwl(0 0 10n 0 10.1n 1 58n 1 58.1n 0)
+xrearm_light rearm_level photon rearm_window quaspad_rearm_light delay=0.2n
 
 * Bench-only light source: a photon 0.5 ns after each rearm that ends before 150 ns,
 * just after the diode is armed again.

@@ -64,7 +64,7 @@ xrecovery_hold3 recovery_c limit_n recovery_d vss sky130_fd_pr__nfet_g5v0d10v5 w
 xrecovery_hold4 recovery_d supply_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ same
 xrecovery_end_p1 recovery_e detect vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ ends on detect low in one stage
 xrecovery_end_p2 recovery_n busy recovery_e vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ no fight with the set
-xrecovery_limit_p recovery_n limit_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ ends on the limit
+xrecovery_limit_p recovery_n limit_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13 $ ends on the long timer; a held photon waits on this edge
 xrecovery_ok_p recovery_n supply_ok vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ power-on clear
 xrecovery_keep recovery_n recovery vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak, loses to the set stack
 xrecovery_inv_p recovery recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ light, off the timed paths
@@ -89,7 +89,7 @@ xlimit_c vss limit_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 p
 xlimit_inv1_p limit limit_slow vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ squares the ramp
 xlimit_inv1_n limit limit_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ same
 xlimit_inv2_p limit_n limit vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4 $ drives the latch
-xlimit_inv2_n limit_n limit vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ same
+xlimit_inv2_n limit_n limit vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ turns on the wide release PMOS
 
 * quench_n confirmed high
 * The weak NMOS puts the trip point high, so the pull-up is off before rearm

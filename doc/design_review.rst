@@ -2,7 +2,10 @@ Design review
 =============
 
 The channel plan was reviewed before any circuit was designed, by reading it
-against the specification and by hand calculation. Each finding below gives the
+against the specification and by hand calculation. The change of finding 16
+was reviewed again once it was built, this time with simulations of the
+schematic at the corners and at hot, low-supply crossings; findings 17 to 20
+come from that review. Each finding below gives the
 failing case, the fix taken and the bench, row or run that covers it. Findings
 marked *open* are covered by parts that are not built yet, and each of those
 parts stands in ``signoff/pending``. No limit was eased for any of them.
@@ -49,8 +52,10 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
      - A photon 0.2 ns into rearm is held by the reset at 480 to 540 uA, and a
        fixed rearm pulse stretches the quench to 3.2 to 4.9 ns.
      - serious
-     - Rearm ends about 0.3 ns after detect falls, or at 1.5 ns. Busy is
-       blocked during recovery and set as a level when it ends.
+     - Rearm ends on a short timer (about 1.1 ns) with a reset near 310 Ohm,
+       so a held avalanche sits below the trip point. Busy is blocked during
+       recovery, which ends on detect low, and set as a level when it ends.
+       See finding 16 for why this differs from the first plan.
      - second photon of the quench bench, counting pattern.
    * - 6
      - At release detect is still high, so busy can set again during rearm and
@@ -89,7 +94,8 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
    * - 11
      - The reset's turn-off charge kicks the anode by about 46 mV at vex 1.5 V.
      - minor
-     - 30 mV budget, rearm driven from vq.
+     - 30 mV budget, rearm driven from vq. The 310 Ohm reset of finding 16
+       kicks the anode by about 27 mV, inside the budget.
      - recharge row at vex 1.5 V.
    * - 12
      - The anode carries 55 to 65 fF of our own, so the passive quench alone
@@ -117,3 +123,57 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
        counter steps on out's falling edge only when it is set. The count is
        sampled or cleared only after the longest dead time since disabling.
      - *open*: logic bench (a disable that lands on an out edge).
+   * - 16
+     - Found in simulation of the first cut. The ratioed sense stage releases
+       detect about 0.7 ns after the anode falls through the trip point, so a
+       1.5 ns limit counted from rearm ended every recovery while detect was
+       still high, and busy's set returned 0 to 0.1 ns before detect fell. A
+       little more delay in the sense would give a phantom count.
+     - serious
+     - The reset is 7 um wide (310 Ohm), so a held avalanche sits at 0.2 V or
+       less, below every trip point, and the anode reaches the trip point 0.45
+       ns after rearm rises. The sense releases faster. Both control timers run
+       from recovery: the short one ends rearm, and the long one ends recovery
+       only when detect is still high. A normal cycle ends recovery on detect
+       low, and at the slow corner detect falls 0.77 ns before the long timer
+       runs out.
+     - deadtime, counting and powerup benches at every corner; held photon of
+       the quench bench (2.13 ns at slow). The timer margin itself was
+       measured by probing the deadtime runs and has no row.
+   * - 17
+     - A photon held during rearm at 85 C with vq 3.0 V and vex 3.0 V takes
+       2.63 ns to quench at ff with vdd 1.62 V (a crossing of the
+       specification), 2.97 ns at tt and 3.37 ns at ss. The held anode sits at
+       0.23 to 0.26 V and detect does not fall before rearm ends, so recovery
+       waits for the long timer, whose starved transistor slows 2.5 times from
+       ff cold to ss hot.
+     - serious
+     - *Open*. A wider release path from the long timer gained 0.12 ns. A poly
+       RC timer cut the hot cases to 1.8 to 2.3 ns but left only 0.11 ns
+       between detect falling and the timer at tt, so it was not kept. The fix
+       planned is a rearm input to the sense stage that holds it released
+       during rearm, so busy can be judged right after rearm with no stale
+       detect and no long timer.
+     - *open*: crossings run; the figures above are from ``signoff sim`` of
+       the quench bench at those conditions.
+   * - 18
+     - The quench bench placed its held photon only 0.2 ns into rearm. A photon
+       0.1 ns in is held longer (2.21 against 2.14 ns at the slow corner).
+     - minor
+     - The quench bench adds a second held photon, 0.1 ns into the second
+       rearm.
+     - quench row.
+   * - 19
+     - At ss and 85 C the reset's turn-off kick leaves the anode 32.6 mV below
+       rest, over the 30 mV budget of finding 11. The recharge row still passes
+       (2.18% against 5%).
+     - minor
+     - *Open*: a half-size dummy or a slower rearm fall.
+     - *open*: crossings run.
+   * - 20
+     - At ss and 85 C the dead time is 51.7 ns at vex 1.5 V, 0.3 ns inside the
+       52 ns limit.
+     - minor
+     - None yet. The hold-off is centred for the plan's R·C spread, and the
+       fixed part grows at hot because the sense and control slow down.
+     - *open*: crossings run.

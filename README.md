@@ -37,7 +37,27 @@ The SPAD bias must be applied after vq is up and removed before vq goes down. Wi
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/quaspad.toml` (verdict SIGNOFF OPEN) on the schematics of this revision, run on 2026-12-23; that run leaves every value in build/signoff/quaspad/spec/values.csv. Every figure is from the schematic, with estimated wire loads, because the channel is not drawn yet. The specification asks for the quench, dead-time and recharge rows on the extracted layout, so those rows are not signed off until then. Corners are tt (1.8 V, vq 3.3 V, 27 C), slow (ss, high R and C, 1.62 V, vq 3.0 V, -20 C) and fast (ff, low R and C, 1.98 V, vq 3.6 V, 85 C), each at vex 1.5 and 3.0 V where the row depends on it.
+
+| Row | Limit | Result | Worst case | From |
+|---|---|---|---|---|
+| quench time, onset to avalanche below 100 uA | at most 2.5 ns | 1.32 to 2.13 ns | slow, vex 3.0, photon held by the reset | schematic |
+| dead time, untrimmed | 28 to 52 ns | 31.2 to 49.0 ns | slow, vex 1.5 | schematic |
+| dead-time mismatch, sigma over mean | at most 4% | 0.75% | tt, 30 samples | schematic |
+| sense-threshold offset sigma | at most 25 mV | 6.7 mV | tt, 30 samples | schematic |
+| anode recharge, 5 ns after reset starts | within 5% of vex | 0.89 to 1.81% | fast, vex 1.5 | schematic |
+| supply current at 1 Mcount/s | at most 20 uA | 6.0 uA | tt | schematic |
+| counting pattern, errors | 0 | 0 at every corner and vex | | schematic |
+| every trim code counts, in order | 0 errors | 0 | tt | schematic |
+| power-up in either supply order | 0 errors | 0 at every corner | | schematic |
+| sense trip point at code 00 (project row) | 300 to 800 mV | 491 to 548 mV | | schematic |
+| dead time at the shortest trim (stretch) | 14 to 26 ns | 16.5 to 25.4 ns | slow, vex 1.5 | schematic |
+| same, mismatch (stretch) | at most 4% | 0.70% | tt, 30 samples | schematic |
+| model against transistor count | at most 5% | not built yet | | |
+| logic bench and reset test | 0 failures, 0 unknowns | not built yet | | |
+| counter flow, violations and slack | 0, at least 0 ns | not built yet | | |
+
+The rows that are not built yet, the layout, the model, the logic and its flow, the planted faults, the crossings run and the datasheet stand in `signoff/pending` with their reasons.
 
 ## Running it
 

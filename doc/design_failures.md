@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and the fix taken. Figures are from `signoff sim signoff/quaspad.toml BENCH` on the schematics unless the entry says otherwise.
+
+## Phantom count in the microsecond benches
+
+The power-up bench showed two out edges for one photon, and the power bench read 6.86 uA where a finer run read 5.35 uA. Both decks run for more than 4 us with a 1 ns print step, which ngspice also takes as its largest time step. With its default truncation-error tolerance (trtol 7) it stepped across the 1 ns rearm pulse in a few points, so the anode was still high when rearm ended and busy set again. We tightened the tolerance to trtol 1 for every run in the sign-off configuration. The power figure then agrees with a run forced to 20 ps steps within 0.1% (5.354 against 5.349 uA), in 5 s instead of 137 s.
+
+## Trim and power-up sweeps lost their parameters
+
+The trims and power-up benches sweep a parameter with `alterparam` and `reset`. After the first sweep point ngspice reported that the parameter did not exist. The edge-counting script is read with `source`, which loads it as a circuit of its own, so the next `reset` reloaded the script instead of the channel. Both benches now make every run first and then count edges in each run's plot.
+
+## Release race between detect and the set
+
+In the first cut, rearm ended on its 1.3 ns limit in every normal cycle because detect fell 1.4 to 1.5 ns after rearm rose. The busy set returned 0 to 0.1 ns before detect fell, and only the weak set stack kept the channel from counting the stale detect. The sense stage is ratioed (a weak pull-up against native legs, for the low trip point), so detect falls about 0.7 ns after the anode crosses the trip point, and the 3.5 um reset took 0.67 ns to bring the anode there because it saturates at 1.25 mA. The fix is in finding 16 of the design review: a 7 um reset, a faster sense release, and control timers counted from recovery. Detect now falls 1.04 to 1.10 ns after rearm rises, and recovery ends on detect low.
+
+## Held photon slowed by the stronger reset
+
+With the 7 um reset alone, a photon held during rearm sits below the trip point, so detect falls during the hold and the quench waits for detect to rise again after rearm. The held-photon quench time rose from 1.92 to 2.41 ns at the slow corner, close to the 2.5 ns limit. Ending rearm on its own short timer (about 1.1 ns) instead of on recovery brought it back to 2.13 ns.
+
+## Leakage at the fast corner
+
+Two blocks drew far more than expected at ff and 85 C. The sense stage's native legs at 0.9 um length drew 1.25 uA at rest with Vgs at 0, so they were made 1 um long (0.67 uA at fast now). The timer's 0.15 um PMOS switches leaked about 50 nA/um, which made its idle current 572 nA. All its PMOS devices are now 0.18 um or longer (9 nA idle at fast).
+
+## Held photon too slow at 85 C with vq 3.0 V
+
+A second review simulated the channel at hot, low-supply conditions that the three sign-off corners do not reach. A photon held during rearm took 2.63 ns to quench at ff, 85 C, vdd 1.62 V and vq 3.0 V (a crossing of the specification), 2.97 ns at tt and 3.37 ns at ss, against the 2.5 ns limit. At 85 C the held anode sits at 0.23 to 0.26 V and the sense does not release before rearm ends, so detect stays high and busy waits for the long recovery timer. That timer is a starved transistor on a gate capacitor, and its delay spreads 2.5 times between ff cold and ss hot.
+
+Two attempts were run. Widening the release PMOS behind the timer to 6 um gained 0.12 ns and was kept. Replacing the starved transistor with two 16.6 kOhm poly units on a 37 fF gate capacitor brought the hot cases to 1.80 ns (ff), 2.07 ns (tt) and 2.34 ns (ss), but the timer then ran out only 0.11 ns after detect fell in a normal cycle at tt, which brings back the release race. It was not kept. The case stands in signoff/pending until the sense stage is held released during rearm, which removes the need for the long timer.
+
+## Budgets of the plan that the first cut misses
+
+These are design targets of the channel plan, not rows of the specification. Every row still passes at the three sign-off corners.
+
+| Budget | Target | First cut | Where measured |
+|---|---|---|---|
+| onset to detect | 0.55 ns at tt | 0.65 ns | anode block bench, tt, vex 3.0 |
+| timer current from vdd during hold | about 50 uA | 81 uA at tt, 102 uA at fast | timer block bench |
+| comparator tail during hold | 20 uA or more | 16 uA early in the hold, 20 to 21 uA at the trip, slow corner | timer block bench |
+| load resistance at rest | 30 to 100 kOhm | 27 kOhm at ff, -20 C, vdd 1.98 V | scratch run of the load alone |
+| out edges | 0.1 to 0.2 ns | 0.22 ns rise, 0.18 ns fall at slow | anode block bench |
+
+The timer's larger current costs about 2.9 pC a count against 2.2 pC in the plan; the channel draws 6.0 uA at 1 Mcount/s against the 20 uA limit.
