@@ -41,7 +41,7 @@ The figures below come from one `signoff run signoff/quaspad.toml` (verdict SIGN
 
 | Row | Limit | Result | Worst case | From |
 |---|---|---|---|---|
-| quench time, onset to avalanche below 100 uA | at most 2.5 ns | 1.32 to 2.13 ns | slow, vex 3.0, photon held by the reset | schematic |
+| quench time, onset to avalanche below 100 uA | at most 2.5 ns | 1.32 to 2.21 ns | slow, vex 3.0, photon held by the reset | schematic |
 | dead time, untrimmed | 28 to 52 ns | 31.2 to 49.0 ns | slow, vex 1.5 | schematic |
 | dead-time mismatch, sigma over mean | at most 4% | 0.75% | tt, 30 samples | schematic |
 | sense-threshold offset sigma | at most 25 mV | 6.7 mV | tt, 30 samples | schematic |
@@ -57,7 +57,7 @@ The figures below come from one `signoff run signoff/quaspad.toml` (verdict SIGN
 | logic bench and reset test | 0 failures, 0 unknowns | not built yet | | |
 | counter flow, violations and slack | 0, at least 0 ns | not built yet | | |
 
-The rows that are not built yet, the layout, the model, the logic and its flow, the planted faults, the crossings run and the datasheet stand in `signoff/pending` with their reasons.
+The three corners meet every transistor row, but the quench row is missed away from them. A photon held by the reset at 85 C with vq 3.0 V takes 2.63 ns at ff with vdd 1.62 V, 2.97 ns at tt and 3.37 ns at ss (`signoff sim signoff/quaspad.toml quench` at those conditions, vex 3.0 V). doc/design_failures.md gives the cause and the attempts so far. That miss, the rows that are not built yet, the layout, the model, the logic and its flow, the planted faults, the crossings run and the datasheet stand in `signoff/pending` with their reasons.
 
 ## Running it
 
@@ -78,6 +78,6 @@ make test   # CI: script tests, then signoff run on every configuration in signo
 | bench/ | ngspice decks for the rows and the blocks, the SPAD bench model and the measurement scripts they source |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests/ | tests of the measurement scripts, with their input decks in tests/cases |
-| doc/ | design review table and design notes |
+| doc/ | the design review table (design_review.rst) and the design failures met so far, with their causes and fixes (design_failures.md) |
 
 The SPAD is a bench model after the enhanced SPICE description (thesis 'Comparison of quenching circuits and SPADs', Vienna University of Technology, 2018, section 3.2.1) with RD 5 kOhm, 100 fF junction capacitance, a 100 fF anode load and a 100 uA latch current. A photon is a 1 mA, 100 ps current pulse into its trigger node.
