@@ -14,16 +14,11 @@ iphoton 0 photon pwl(0 0 5n 0 5.02n 1m 5.12n 1m 5.14n 0
 vrearm_window rearm_window 0 pwl(0 0 10n 0 10.1n 1 58n 1 58.1n 0)
 xrearm_light rearm_level photon rearm_window quaspad_rearm_light delay=0.2n
 
-* Bench-only light source: a photon 0.5 ns after each rearm that ends before 150 ns,
-* just after the diode is armed again.
+* a photon 0.5 ns after each rearm that ends before 150 ns, just after the
+* diode is armed again (bench-only level of rearm falling)
 brearm_low rearm_low 0 v = v(xchannel.rearm) < {vq/2} ? 1 : 0
-tdelay_c rearm_low 0 rearm_low_late 0 z0=50 td=0.5n
-rdelay_c rearm_low_late 0 50
-bdelay_buffer_c rearm_low_late_buffered 0 v = v(rearm_low_late)
-tdelay_d rearm_low_late_buffered 0 rearm_low_later 0 z0=50 td=0.1n
-rdelay_d rearm_low_later 0 50
 vrearm_end_window rearm_end_window 0 pwl(0 0 10n 0 10.1n 1 150n 1 150.1n 0)
-bphoton_rearmed 0 photon i = 1m * v(rearm_end_window) * (v(rearm_low_late) > 0.5 ? 1 : 0) * (v(rearm_low_later) < 0.5 ? 1 : 0)
+xrearmed_light rearm_low photon rearm_end_window quaspad_rearm_light delay=0.5n
 
 .tran 5p 290n
 

@@ -1,5 +1,5 @@
-* Bench-only light source: one photon a set delay after rearm rises, while
-* window is high. The delay lines and behavioural sources model the light,
+* Bench-only light source: one photon a set delay after a level rises (here
+* rearm rising or falling), while window is high. The delay lines and behavioural sources model the light,
 * not the channel.
 
 brearm_level rearm_level 0 v = v(xchannel.rearm) > {vq/2} ? 1 : 0

@@ -75,8 +75,8 @@ xrecovery_inv_n recovery recovery_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l
 * recovery. The short one ends rearm once the reset has had time to bring the
 * anode back at the weakest corner. The long one ends recovery if detect is
 * still high then, which happens only when a photon is held by the reset, so
-* busy sets on it as a level. A normal cycle ends recovery on detect low well
-* before the long one runs out.
+* busy sets on it as a level. A normal cycle ends recovery on detect low, at
+* least 0.3 ns before the long one runs out (ff, -20 C, vq 3.6 V is closest).
 xstop_p stop_slow recovery vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ fast restore after recovery
 xstop_n stop_slow recovery vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ rearm width about 1.1 ns, tt
 xstop_c vss stop_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ about 12 fF of gate

@@ -135,10 +135,11 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
        ns after rearm rises. The sense releases faster. Both control timers run
        from recovery: the short one ends rearm, and the long one ends recovery
        only when detect is still high. A normal cycle ends recovery on detect
-       low, and at the slow corner detect falls 0.77 ns before the long timer
-       runs out.
-     - deadtime, counting and powerup benches at every corner; held photon of
-       the quench bench (2.13 ns at slow). The timer margin itself was
+       low. Detect falls 0.32 ns before the long timer at ff, -20 C and vq
+       3.6 V, the closest case the second review found, and 0.74 ns before it
+       at tt.
+     - deadtime, counting and powerup benches at every corner; held photons of
+       the quench bench (2.21 ns at slow). The timer margin itself was
        measured by probing the deadtime runs and has no row.
    * - 17
      - A photon held during rearm at 85 C with vq 3.0 V and vex 3.0 V takes

@@ -16,7 +16,7 @@ In the first cut, rearm ended on its 1.3 ns limit in every normal cycle because 
 
 ## Held photon slowed by the stronger reset
 
-With the 7 um reset alone, a photon held during rearm sits below the trip point, so detect falls during the hold and the quench waits for detect to rise again after rearm. The held-photon quench time rose from 1.92 to 2.41 ns at the slow corner, close to the 2.5 ns limit. Ending rearm on its own short timer (about 1.1 ns) instead of on recovery brought it back to 2.13 ns.
+With the 7 um reset alone, a photon held during rearm sits below the trip point, so detect falls during the hold and the quench waits for detect to rise again after rearm. The held-photon quench time rose from 1.92 to 2.41 ns at the slow corner, close to the 2.5 ns limit. Ending rearm on its own short timer (about 1.1 ns) instead of on recovery brought it back to 2.13 ns for a photon 0.2 ns into rearm (2.21 ns for one 0.1 ns in, which the quench bench now also runs).
 
 ## Leakage at the fast corner
 
