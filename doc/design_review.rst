@@ -131,7 +131,8 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
        little more delay in the sense would give a phantom count.
      - serious
      - The reset is 7 um wide (310 Ohm), so a held avalanche sits at 0.2 V or
-       less, below every trip point, and the anode reaches the trip point 0.45
+       less at the three corners (0.26 V at 85 C with vq 3.0 V), below the
+       trip point, and the anode reaches the trip point 0.45
        ns after rearm rises. The sense releases faster. Both control timers run
        from recovery: the short one ends rearm, and the long one ends recovery
        only when detect is still high. A normal cycle ends recovery on detect
