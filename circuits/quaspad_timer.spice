@@ -7,32 +7,32 @@
 * hold inverter
 * drives about 70 fF of switch gates within 0.2 ns
 xhold_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhold_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 
 * charging segment, two units, 33 kOhm
 * 200 Ohm on at tt and 250 Ohm at slow, under 1% of the segment
-xcharge_switch charge_top hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
-xcharge1 charge_top charge_mid vss sky130_fd_pr__res_high_po w=0.69 l=34
-xcharge2 charge_mid ramp vss sky130_fd_pr__res_high_po w=0.69 l=34
+xcharge_switch charge_top hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=10 ad=2.9 as=3.48 pd=25.8 ps=30.96
+xcharge1 charge_top charge_mid vss sky130_fd_pr__res_high_po_0p69 l=34
+xcharge2 charge_mid ramp vss sky130_fd_pr__res_high_po_0p69 l=34
 
 * tap string, six units over six, k = 1/2
 * Unit of 16.6 kOhm at tt, 24 um2 each, so the segment matches to 0.33%. The
 * string draws 9 uA, which keeps its 50 kOhm source low enough that the tap
 * settles within 10 ns and moves little when the comparator switches.
 * 0.5 kOhm on at tt, 0.25% of the string
-xdivider_switch divider_top hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xupper1 divider_top upper1 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xupper2 upper1 upper2 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xupper3 upper2 upper3 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xupper4 upper3 upper4 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xupper5 upper4 upper5 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xupper6 upper5 tap vss sky130_fd_pr__res_high_po w=0.69 l=34
-xlower1 tap lower1 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xlower2 lower1 lower2 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xlower3 lower2 lower3 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xlower4 lower3 lower4 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xlower5 lower4 lower5 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xlower6 lower5 vss vss sky130_fd_pr__res_high_po w=0.69 l=34
+xdivider_switch divider_top hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
+xupper1 divider_top upper1 vss sky130_fd_pr__res_high_po_0p69 l=34
+xupper2 upper1 upper2 vss sky130_fd_pr__res_high_po_0p69 l=34
+xupper3 upper2 upper3 vss sky130_fd_pr__res_high_po_0p69 l=34
+xupper4 upper3 upper4 vss sky130_fd_pr__res_high_po_0p69 l=34
+xupper5 upper4 upper5 vss sky130_fd_pr__res_high_po_0p69 l=34
+xupper6 upper5 tap vss sky130_fd_pr__res_high_po_0p69 l=34
+xlower1 tap lower1 vss sky130_fd_pr__res_high_po_0p69 l=34
+xlower2 lower1 lower2 vss sky130_fd_pr__res_high_po_0p69 l=34
+xlower3 lower2 lower3 vss sky130_fd_pr__res_high_po_0p69 l=34
+xlower4 lower3 lower4 vss sky130_fd_pr__res_high_po_0p69 l=34
+xlower5 lower4 lower5 vss sky130_fd_pr__res_high_po_0p69 l=34
+xlower6 lower5 vss vss sky130_fd_pr__res_high_po_0p69 l=34
 
 * capacitor array, ten 10 um units of 206 fF
 * Seven units at code 0 is the fewest that keep binary steps of whole units
@@ -53,16 +53,16 @@ xunit10 ramp bottom10 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Every unit gets the same switch, the fixed three with the gate at vdd, so
 * each unit sees the same series resistance.
 * 250 Ohm on at slow, 60 ps with its unit
-xbottom1 bottom1 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbottom2 bottom2 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbottom3 bottom3 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbottom4 bottom4 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbottom5 bottom5 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbottom6 bottom6 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbottom7 bottom7 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbottom8 bottom8 dt1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbottom9 bottom9 dt1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbottom10 bottom10 dt0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbottom1 bottom1 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xbottom2 bottom2 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xbottom3 bottom3 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xbottom4 bottom4 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xbottom5 bottom5 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xbottom6 bottom6 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xbottom7 bottom7 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xbottom8 bottom8 dt1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xbottom9 bottom9 dt1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xbottom10 bottom10 dt0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 
 * dt2 carries the weight -4, so its four units are on while dt2 is low
 * minimum size, static
@@ -71,7 +71,7 @@ xdt2_p dt2_b dt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 p
 
 * discharge switch
 * 60 Ohm on at slow, so 2.3 pF (code 3) is below 1% within 1.5 ns
-xdischarge ramp hold_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=19.16 ps=28.74
+xdischarge ramp hold_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8
 
 * estimated wire loads
 cwire_ramp ramp vss 15f
@@ -80,10 +80,10 @@ cwire_tap tap vss 3f
 * tail bias, on only during hold
 * 135 kOhm, 7 uA at tt, settled well before the shortest trip
 xbias_switch bias_top hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias_res1 bias_top bias_mid1 vss sky130_fd_pr__res_high_po w=0.35 l=33
-xbias_res2 bias_mid1 bias_mid2 vss sky130_fd_pr__res_high_po w=0.35 l=33
-xbias_res3 bias_mid2 bias_mid3 vss sky130_fd_pr__res_high_po w=0.35 l=33
-xbias_res4 bias_mid3 bias vss sky130_fd_pr__res_high_po w=0.35 l=33
+xbias_res1 bias_top bias_mid1 vss sky130_fd_pr__res_high_po_0p35 l=33
+xbias_res2 bias_mid1 bias_mid2 vss sky130_fd_pr__res_high_po_0p35 l=33
+xbias_res3 bias_mid2 bias_mid3 vss sky130_fd_pr__res_high_po_0p35 l=33
+xbias_res4 bias_mid3 bias vss sky130_fd_pr__res_high_po_0p35 l=33
 xbias_diode bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * keeps the tail off between hold-offs
 xbias_off bias hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -98,8 +98,8 @@ xtail5 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 
 * input pair
 * 4 um2 each for an offset near 2.4 mV sigma, 0.14 ns of hold-off
-xpair_tap mirror tap tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xpair_ramp trip_n ramp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpair_tap mirror tap tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
+xpair_ramp trip_n ramp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 
 * mirror load
 * small gates keep the mirror pole well under the comparator delay
