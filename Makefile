@@ -3,8 +3,9 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all count test unit signoff pending crossings clean
+.PHONY: all count test unit layout signoff pending crossings clean
 
 all: count
 
@@ -14,10 +15,19 @@ count:
 	signoff sim signoff/quaspad.toml deadtime --corner tt
 	signoff sim signoff/quaspad.toml quench --corner tt
 
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Magic in batch, in build/layout because it saves .mag files where it runs.
+# A script error leaves Magic at its prompt, so stdin is closed and the GDS checked.
+layout:
+	@test -f "$(MAGIC_RC)" || { echo "missing kit: $(MAGIC_RC)"; exit 1; }
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && timeout 600 magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/quaspad_channel.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -i "error" build/layout/magic.log && exit 1 || true
+	@test -s build/layout/quaspad_channel.gds || { echo "build/layout/quaspad_channel.gds was not written"; tail -20 build/layout/magic.log; exit 1; }
 
 # SIGNOFF OPEN and PASS exit 0, FAIL and ERROR do not
 signoff:
@@ -27,6 +37,11 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# outside CI: every block bench and channel row at the crossings, and the
+# dead time's mismatch at its extreme corners, into doc/crossings.md
+crossings:
+	$(PYTHON) bench/crossings.py
 
 clean:
 	rm -rf build
