@@ -1,0 +1,61 @@
+# quaspad_reset: active reset switch, drawn in internal units (5 nm)
+
+load quaspad_reset -force
+snap internal
+
+# Places a kit device with the centre of its fixed box at x y.
+proc place_device {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    lassign [instance list abutment $name] x0 y0 x1 y1
+    select cell $name
+    move e [expr {$x - ($x0 + $x1) / 2}]
+    move n [expr {$y - ($y0 + $y1) / 2}]
+    select clear
+}
+
+set width 640
+set height 1854
+set x 320
+set y 927
+
+place_device xswitch sky130_fd_pr__nfet_g5v0d10v5 $x $y \
+    w 7 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100
+
+# vss rail
+box 0 0 $width 96
+paint metal1
+
+# source and guard down to vss
+box [expr {$x - 102}] 0 [expr {$x - 56}] [expr {$y - 731}]
+paint metal1
+
+# gate up to the rearm pin
+box [expr {$x - 46}] [expr {$y + 701}] [expr {$x + 46}] [expr {$y + 759}]
+paint metal1
+box [expr {$x - 26}] [expr {$y + 701}] [expr {$x + 26}] [expr {$y + 753}]
+paint via1
+box [expr {$x - 30}] [expr {$y + 695}] [expr {$x + 30}] $height
+paint metal2
+
+# drain to the anode strip
+box [expr {$x + 53}] 360 [expr {$x + 105}] 440
+paint metal1
+box [expr {$x + 53}] 374 [expr {$x + 105}] 426
+paint via1
+box 0 370 $width 430
+paint metal2
+
+# ports
+box 0 370 $width 430
+label anode c metal2
+port make
+box [expr {$x - 30}] [expr {$y + 695}] [expr {$x + 30}] $height
+label rearm c metal2
+port make
+box 0 0 $width 96
+label vss c metal1
+port make
+
+save quaspad_reset
+gds write quaspad_reset.gds
