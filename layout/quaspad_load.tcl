@@ -19,7 +19,7 @@ set height 816
 set x 480
 set y 431
 
-place_device xload sky130_fd_pr__nfet_g5v0d10v5 $x $y \
+place_device load_device sky130_fd_pr__nfet_g5v0d10v5 $x $y \
     w 0.42 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100
 
 # supply rails

@@ -21,7 +21,7 @@ set y 700
 
 # Both fingers share the middle diffusion as drain, so the anode sees one
 # drain area. Gate contacts only at the bottom to leave the top to vq.
-place_device xswitch sky130_fd_pr__pfet_g5v0d10v5 $x $y \
+place_device pullup_switch sky130_fd_pr__pfet_g5v0d10v5 $x $y \
     w 4.2 l 0.5 nf 2 guard 1 topc 0 botc 1 viagt 100
 
 # vq rail

@@ -19,7 +19,7 @@ set height 1854
 set x 320
 set y 927
 
-place_device xswitch sky130_fd_pr__nfet_g5v0d10v5 $x $y \
+place_device reset_switch sky130_fd_pr__nfet_g5v0d10v5 $x $y \
     w 7 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100
 
 # vss rail

@@ -26,15 +26,15 @@ set thin 1330
 set signal 556
 
 # thick input inverter
-place_device xinputn sky130_fd_pr__nfet_g5v0d10v5 $thick 269 \
+place_device shifter_inputn sky130_fd_pr__nfet_g5v0d10v5 $thick 269 \
     w 0.42 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100
-place_device xinputp sky130_fd_pr__pfet_g5v0d10v5 $thick 960 \
+place_device shifter_inputp sky130_fd_pr__pfet_g5v0d10v5 $thick 960 \
     w 1 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100
 
 # thin output inverter
-place_device xoutn sky130_fd_pr__nfet_01v8 $thin 229 \
+place_device shifter_outn sky130_fd_pr__nfet_01v8 $thin 229 \
     w 0.5 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
-place_device xoutp sky130_fd_pr__pfet_01v8 $thin 1030 \
+place_device shifter_outp sky130_fd_pr__pfet_01v8 $thin 1030 \
     w 1 l 0.15 nf 1 guard 1 topc 0 botc 1 viagt 100
 
 # supply rails
