@@ -14,9 +14,9 @@ proc place_device {name device x y args} {
     select clear
 }
 
-set width 980
+set width 1180
 set height 1396
-set x 490
+set x 590
 set y 700
 
 # Both fingers share the middle diffusion as drain, so the anode sees one
@@ -30,8 +30,7 @@ paint metal1
 
 # sources and well tap up to vq
 foreach side {-1 1} {
-    box [expr {min($x + $side * 135, $x + $side * 181)}] [expr {$y + 456}] \
-        [expr {max($x + $side * 135, $x + $side * 181)}] [expr {$height - 96}]
+    box [expr {$x + $side * 158 - 23}] [expr {$y + 456}] [expr {$x + $side * 158 + 23}] [expr {$height - 96}]
     paint metal1
 }
 

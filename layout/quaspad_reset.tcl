@@ -15,9 +15,9 @@ proc place_device {name device x y args} {
 }
 
 set width 640
-set height 1854
+set height 1860
 set x 320
-set y 927
+set y 929
 
 place_device reset_switch sky130_fd_pr__nfet_g5v0d10v5 $x $y \
     w 7 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100

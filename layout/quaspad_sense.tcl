@@ -90,7 +90,7 @@ set out_x [expr {$leg_x(2) + $pitch / 2 + $pL + 258}]
 # the thin th0 inverter 0.825 um clear of any thick diffusion.
 set spare 1300
 set th0_x [expr {$out_x + $oL + 192 + $spare + 205 + $tpL + 196}]
-set width [expr {$th0_x + $tpL + 296}]
+set width [expr {$th0_x + $tpL + 396}]
 
 # rows: clamp and switches on the vss rail, natives and the output NMOS above,
 # PMOS near vq

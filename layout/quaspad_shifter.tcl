@@ -19,14 +19,14 @@ proc paint_box {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-set width 1650
+set width 1850
 set height 1322
-set thick 408
-set thin 1330
+set thick 508
+set thin 1430
 set signal 556
 
 # thick input inverter
-place_device shifter_inputn sky130_fd_pr__nfet_g5v0d10v5 $thick 269 \
+place_device shifter_inputn sky130_fd_pr__nfet_g5v0d10v5 $thick 271 \
     w 0.42 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100
 place_device shifter_inputp sky130_fd_pr__pfet_g5v0d10v5 $thick 960 \
     w 1 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100
@@ -42,23 +42,23 @@ paint_box metal1 0 0 $width 96
 paint_box metal1 0 [expr {$height - 96}] $width $height
 
 # sources and guards to the rails
-paint_box metal1 [expr {$thick - 102}] 0 [expr {$thick - 56}] 196
+paint_box metal1 [expr {$thick - 102}] 0 [expr {$thick - 56}] 198
 paint_box metal1 [expr {$thick - 102}] 1096 [expr {$thick - 56}] [expr {$height - 96}]
 paint_box metal1 [expr {$thin - 67}] 0 [expr {$thin - 21}] 148
 paint_box metal1 [expr {$thin - 67}] 1166 [expr {$thin - 21}] [expr {$height - 96}]
 
 # gates joined, with a via to metal2 for the input
-paint_box metal1 [expr {$thick - 46}] 312 [expr {$thick + 46}] 855
+paint_box metal1 [expr {$thick - 46}] 314 [expr {$thick + 46}] 855
 paint_box via1 [expr {$thick - 26}] [expr {$signal + 4}] [expr {$thick + 26}] [expr {$signal + 56}]
 paint_box metal1 [expr {$thin - 29}] 280 [expr {$thin + 29}] 925
 paint_box via1 [expr {$thin - 26}] [expr {$signal + 4}] [expr {$thin + 26}] [expr {$signal + 56}]
 
 # Drain vias sit to the right of the pads, clear of the gate's metal2.
-paint_box metal1 [expr {$thick + 56}] 196 [expr {$thick + 124}] 280
-paint_box via1 [expr {$thick + 66}] 212 [expr {$thick + 118}] 264
+paint_box metal1 [expr {$thick + 56}] 198 [expr {$thick + 124}] 282
+paint_box via1 [expr {$thick + 66}] 214 [expr {$thick + 118}] 266
 paint_box metal1 [expr {$thick + 56}] 896 [expr {$thick + 124}] 1096
 paint_box via1 [expr {$thick + 66}] 920 [expr {$thick + 118}] 972
-paint_box metal2 [expr {$thick + 62}] 206 [expr {$thick + 122}] 978
+paint_box metal2 [expr {$thick + 62}] 208 [expr {$thick + 122}] 978
 paint_box metal1 [expr {$thin + 21}] 148 [expr {$thin + 122}] 248
 paint_box via1 [expr {$thin + 66}] 172 [expr {$thin + 118}] 224
 paint_box metal1 [expr {$thin + 21}] 966 [expr {$thin + 122}] 1166
