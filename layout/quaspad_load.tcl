@@ -1,6 +1,9 @@
 # quaspad_load: passive quench load, drawn in internal units (5 nm)
 
 load quaspad_load -force
+set saved_units [lindex [units] 0]
+set saved_snap [snap]
+units internal
 snap internal
 
 # Places a kit device with the centre of its fixed box at x y.
@@ -57,3 +60,7 @@ port make
 
 save quaspad_load
 gds write quaspad_load.gds
+
+# Units and snap go back for the scripts sourced after this one.
+snap $saved_snap
+units $saved_units

@@ -1,6 +1,9 @@
 # quaspad_reset: active reset switch, drawn in internal units (5 nm)
 
 load quaspad_reset -force
+set saved_units [lindex [units] 0]
+set saved_snap [snap]
+units internal
 snap internal
 
 # Places a kit device with the centre of its fixed box at x y.
@@ -59,3 +62,7 @@ port make
 
 save quaspad_reset
 gds write quaspad_reset.gds
+
+# Units and snap go back for the scripts sourced after this one.
+snap $saved_snap
+units $saved_units

@@ -19,6 +19,9 @@ set outn_w 1.5
 set outn_l 0.5
 
 load quaspad_sense -force
+set saved_units [lindex [units] 0]
+set saved_snap [snap]
+units internal
 snap internal
 
 # Places a kit device with the centre of its fixed box at x y.
@@ -268,3 +271,7 @@ port make
 
 save quaspad_sense
 gds write quaspad_sense.gds
+
+# Units and snap go back for the scripts sourced after this one.
+snap $saved_snap
+units $saved_units

@@ -1,6 +1,9 @@
 # quaspad_shifter: busy level shifter, drawn in internal units (5 nm)
 
 load quaspad_shifter -force
+set saved_units [lindex [units] 0]
+set saved_snap [snap]
+units internal
 snap internal
 
 # Places a kit device with the centre of its fixed box at x y.
@@ -86,3 +89,7 @@ port make
 
 save quaspad_shifter
 gds write quaspad_shifter.gds
+
+# Units and snap go back for the scripts sourced after this one.
+snap $saved_snap
+units $saved_units
