@@ -180,6 +180,8 @@ paint_box metal1 [expr {$clamp_x + $cL + 6}] $input_bottom [expr {$leg_x(2) + [g
 set gate_top [expr {$gate_bottom + 46}]
 paint_box metal1 [expr {$clamp_x - [gate_half $clamp_l]}] $gate_bottom [expr {$leg_x(1) + [gate_half $switch_l]}] $gate_top
 paint_box metal1 [expr {$leg_x(3) - [gate_half $switch_l]}] $gate_bottom [expr {$leg_x(4) + [gate_half $switch_l]}] $gate_top
+
+# vdd down from the top rail, th1 up from the bottom edge
 set x [expr {$clamp_x - [gate_half $clamp_l]}]
 paint_box metal1 $x $gate_bottom [expr {$x + 64}] [expr {$gate_bottom + 58}]
 paint_box via1 [expr {$x + 6}] $gate_bottom [expr {$x + 58}] [expr {$gate_bottom + 52}]
@@ -221,12 +223,16 @@ set th0p_bottom [expr {$th0p_y + 36 - $tpW}]
 set tL [expr {max($tnL, $tpL)}]
 set via_right [expr {min($x - 68, $x - $tL - 16)}]
 set link [expr {min([gate_half $th0n_l], [gate_half $th0p_l])}]
+
+# sources, gates and the th0 pin
 paint_box metal1 [expr {$x + $tnL + 6}] 0 [expr {$x + $tnL + 52}] $th0n_bottom
 paint_box metal1 [expr {$x + $tpL + 6}] [expr {$th0p_bottom + 2 * $tpW}] [expr {$x + $tpL + 52}] [expr {$th0p_bottom + 2 * $tpW + 72}]
 paint_box metal1 [expr {$x - $link}] [expr {$th0n_bottom + 2 * $tnW + 32}] [expr {$x + $link}] [expr {$th0p_bottom - 41}]
 set pin_bottom [expr {($th0n_bottom + 2 * $tnW + $th0p_bottom) / 2 - 32}]
 paint_box via1 [expr {$x - 26}] [expr {$pin_bottom + 6}] [expr {$x + 26}] [expr {$pin_bottom + 58}]
 paint_box metal2 [expr {$x - 32}] $pin_bottom $width [expr {$pin_bottom + 64}]
+
+# drains
 set low [expr {$th0n_bottom + $tnW - 26}]
 set high [expr {$th0p_bottom + $tpW - 26}]
 paint_box metal1 [expr {$via_right - 58}] $th0n_bottom [expr {$x - $tnL - 6}] [expr {$th0n_bottom + 2 * $tnW}]
@@ -234,6 +240,8 @@ paint_box via1 [expr {$via_right - 52}] $low $via_right [expr {$low + 52}]
 paint_box metal1 [expr {$via_right - 58}] $th0p_bottom [expr {$x - $tpL - 6}] [expr {$th0p_bottom + 2 * $tpW}]
 paint_box via1 [expr {$via_right - 52}] $high $via_right [expr {$high + 52}]
 paint_box metal2 [expr {$via_right - 56}] [expr {$low - 6}] [expr {$via_right + 4}] [expr {$high + 58}]
+
+# th0 PMOS source and well up to vdd
 set guard [expr {$th0p_bottom + 2 * $tpW + 72}]
 set riser [expr {$x + $tpL + 80}]
 paint_box metal1 [expr {$riser - 6}] $guard [expr {$riser + 58}] [expr {$guard + 58}]
