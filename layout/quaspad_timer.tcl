@@ -62,8 +62,8 @@ proc place {device name x y args} {
     variable cell
     load timer_scratch
     box 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
+    magic::gencell sky130::$device timer_$name {*}$args
+    select cell timer_$name
     set def [instance list celldef]
     if {![info exists written($def)]} {
         writeall force $def
@@ -76,8 +76,8 @@ proc place {device name x y args} {
     incr parking
     box [expr {$parking * 40000}] -400000 [expr {$parking * 40000}] -400000
     getcell $def
-    identify $name
-    select cell $name
+    identify timer_$name
+    select cell timer_$name
     set area [select bbox]
     if {![catch {instance list abutment} abutment] && [llength $abutment] == 4} { set area $abutment }
     move e [expr {round($x * 200) - ([lindex $area 0] + [lindex $area 2]) / 2}]
@@ -145,7 +145,7 @@ proc mos {name device x yband args} {
     set low [tcl::mathfunc::min {*}[lmap s $found {lindex $s 1}]]
     set high [tcl::mathfunc::max {*}[lmap s $found {lindex $s 3}]]
     set dy [grid [expr {$yband - ($low + $high) / 2.0}]]
-    select cell $name
+    select cell timer_$name
     move n [expr {round($dy * 200)}]
     select clear
     lset origin($name) 1 [expr {[lindex $origin($name) 1] + $dy}]
@@ -221,7 +221,7 @@ proc mim {name cx cy width height side args} {
     array set turn {e 0 s 90 w 180 n 270}
     if {$side in {e w}} { set size [list w $width l $height] } else { set size [list w $height l $width] }
     place sky130_fd_pr__cap_mim_m3_1 $name 0 0 {*}$size {*}$args
-    select cell $name
+    select cell timer_$name
     if {$turn($side) > 0} { clockwise $turn($side) }
     lassign [select bbox] x1 y1 x2 y2
     set x [expr {$side eq "w" ? $x2 / 200.0 - 0.2 - $width / 2.0 : $x1 / 200.0 + 0.2 + $width / 2.0}]
@@ -235,6 +235,9 @@ proc mim {name cx cy width height side args} {
 
 cellname create timer_scratch
 load quaspad_timer -force
+set timer::saved_units [lindex [units] 0]
+set timer::saved_snap [snap]
+units internal
 snap internal
 namespace eval timer {
 
@@ -265,7 +268,8 @@ pin vdd metal1 0 $top_low $right $top_high
 riser 0.2 [expr {$vdd_low + 0.2}] [expr {$top_high - 0.2}]
 via1 0.2 [expr {$vdd_low + 0.4}]
 via1 0.2 [expr {$top_high - 0.4}]
-rect nwell 0 [expr {$pband - 2.15}] $right [expr {$pband + 2.15}]
+# The well stays 1 um inside the side edges, so that blocks abut without well spacing faults.
+rect nwell 1.0 [expr {$pband - 2.15}] [expr {$right - 1.0}] [expr {$pband + 2.15}]
 
 # NMOS row
 set nfet sky130_fd_pr__nfet_01v8
@@ -299,7 +303,7 @@ foreach {unit column row x} $switches {
 set pfet sky130_fd_pr__pfet_01v8
 set short {l 0.18 guard 1 viagt 100}
 set long {l 0.5 guard 1 topc 0 viagt 100}
-mos bias_switch $pfet 1.3 $pband w 1 nf 1 topc 0 {*}$short
+mos bias_switch $pfet 2.1 $pband w 1 nf 1 topc 0 {*}$short
 mos divider_switch $pfet 6.15 $pband w 2 nf 4 {*}$short
 mos charge_switch $pfet 12.69 $pband w 2 nf 10 {*}$short
 mos load_mirror $pfet 17.5 $pband w 1 nf 1 {*}$long
@@ -675,3 +679,7 @@ foreach {unit column row x} $switches {
 cellname delete timer_scratch
 save quaspad_timer
 gds write quaspad_timer.gds
+
+# Units and snap go back for the scripts sourced after this one.
+snap $timer::saved_snap
+units $timer::saved_units
