@@ -12,8 +12,8 @@ xhold_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1
 * charging segment, two units, 33 kOhm
 * 200 Ohm on at tt and 250 Ohm at slow, under 1% of the segment
 xcharge_switch charge_top hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=10 ad=2.9 as=3.48 pd=25.8 ps=30.96
-xcharge1 charge_top charge_mid vss sky130_fd_pr__res_high_po_0p69 l=34
-xcharge2 charge_mid ramp vss sky130_fd_pr__res_high_po_0p69 l=34
+xcharge1 charge_top charge_mid vss sky130_fd_pr__res_high_po_0p69 l=31.0
+xcharge2 charge_mid ramp vss sky130_fd_pr__res_high_po_0p69 l=31.0
 
 * tap string, six units over six, k = 1/2
 * Unit of 16.6 kOhm at tt, 24 um2 each, so the segment matches to 0.33%. The
@@ -98,8 +98,8 @@ xtail5 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 
 * input pair
 * 4 um2 each for an offset near 2.4 mV sigma, 0.14 ns of hold-off
-xpair_tap mirror tap tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
-xpair_ramp trip_n ramp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
+xpair_tap mirror tap tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
+xpair_ramp trip_n ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 
 * mirror load
 * small gates keep the mirror pole well under the comparator delay

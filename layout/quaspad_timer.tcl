@@ -3,7 +3,7 @@
 namespace eval timer {
 
 # charging unit length in um; the same number is in circuits/quaspad_timer.spice
-variable charge_length 34.0
+variable charge_length 31.0
 
 variable parking 0
 variable written
@@ -278,8 +278,8 @@ set long {l 0.5 guard 1 botc 0 viagb 100}
 mos bias_off $nfet 1.4 $nband w 0.42 nf 1 botc 0 {*}$short
 mos tail $nfet 5.7 $nband w 2 nf 5 {*}$long
 mos bias_diode $nfet 10.09 $nband w 2 nf 1 {*}$long
-mos pair_tap $nfet 14.085 $nband w 2 nf 4 {*}$long
-mos pair_ramp $nfet 19.265 $nband w 2 nf 4 {*}$long
+mos pair_tap ${nfet}_lvt 14.085 $nband w 2 nf 4 {*}$long
+mos pair_ramp ${nfet}_lvt 19.265 $nband w 2 nf 4 {*}$long
 mos hold_n $nfet 23.4 $nband w 2 nf 1 botc 0 {*}$short
 mos discharge $nfet 27.95 $nband w 2 nf 8 {*}$short
 mos dt2_n $nfet 41.47 $nband w 0.42 nf 1 botc 0 {*}$short
