@@ -9,7 +9,10 @@
 xhold_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 
-* charging segment, two units, 33 kOhm
+* charging segment, two units of 31 um, 30.3 kOhm
+* The unit length centres the extracted dead time between its limits, about
+* 1 ns per um at the geometric mean of slow_hot and fast_cold. The layout
+* script draws the same length (charge_length).
 * 200 Ohm on at tt and 250 Ohm at slow, under 1% of the segment
 xcharge_switch charge_top hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=10 ad=2.9 as=3.48 pd=25.8 ps=30.96
 xcharge1 charge_top charge_mid vss sky130_fd_pr__res_high_po_0p69 l=31.0
@@ -89,7 +92,8 @@ xbias_diode bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 xbias_off bias hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * comparator tail, five units of the bias diode
-* 34 uA at tt and 21 uA at slow, so the comparator adds 0.8 to 1.6 ns
+* 32 to 35 uA at tt over the hold-off, 19 uA at slow until the ramp nears the
+* tap and 24 uA at the trip
 xtail1 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail3 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -98,6 +102,8 @@ xtail5 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 
 * input pair
 * 4 um2 each for an offset near 2.4 mV sigma, 0.14 ns of hold-off
+* Low-threshold devices, because with the tap at 0.81 V (slow) a standard
+* pair leaves the tail in triode at 15 uA.
 xpair_tap mirror tap tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 xpair_ramp trip_n ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 
