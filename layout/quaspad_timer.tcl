@@ -3,7 +3,7 @@
 namespace eval timer {
 
 # charging unit length in um; the same number is in circuits/quaspad_timer.spice
-variable charge_length 31.0
+variable charge_length 30.95
 
 variable parking 0
 variable written
@@ -244,18 +244,21 @@ namespace eval timer {
 # floorplan heights
 set nband 2.9
 lassign {5.3 5.9 6.5 7.1} t0 t1 t2 t3
-set pband 9.6
-set vdd_low 11.3
-set vdd_high 12.1
-set vss_line 12.7
-set ramp_line 13.3
-set exits 13.8
-set row_centre 34.3
+# The ramp has a track of its own, away from the hold and hold_b tracks and
+# spaced off the comparator output below it.
+set t4 8.2
+set pband 10.2
+set vdd_low 11.9
+set vdd_high 12.7
+set vss_line 13.3
+set ramp_line 13.9
+set exits 14.4
+set row_centre 34.9
 set ax 23.5
-set ay 15.5
+set ay 16.1
 set right 94.6
-set top_low 55.2
-set top_high 56.0
+set top_low 55.8
+set top_high 56.6
 set lo_n [expr {$nband - 0.55}]
 set hi_n [expr {$nband + 0.55}]
 set lo_p [expr {$pband - 0.55}]
@@ -348,9 +351,10 @@ rect metal1 $x1 $y2 $x2 [lindex $top_pads(tail) 0 3]
 riser 3.29 $bar_y $exits
 to_ring bias_switch 0
 via1 [centre bias_switch 1] $pband
-riser [centre bias_switch 1] $pband 13.0
-rect metal2 0.64 12.84 [expr {[centre bias_switch 1] + 0.16}] 13.16
-riser 0.8 12.84 $exits
+set jog [expr {$vss_line + 0.3}]
+riser [centre bias_switch 1] $pband $jog
+rect metal2 0.64 [expr {$jog - 0.16}] [expr {[centre bias_switch 1] + 0.16}] [expr {$jog + 0.16}]
+riser 0.8 [expr {$jog - 0.16}] $exits
 set y [gate bias_switch bottom 0.6]
 riser 0.6 $t0 $y
 via1 0.6 $t0
@@ -369,9 +373,9 @@ via1 12.04 $t1
 tier pair_ramp {1 3} $hi_n
 riser [centre pair_ramp 1] $hi_n $t3
 via1 [centre pair_ramp 1] $t3
-set y [gate pair_ramp top 21.6]
-riser 21.6 $y $t1
-via1 21.6 $t1
+set y [gate pair_ramp top 22.0]
+riser 22.0 $y $t4
+via1 22.0 $t4
 to_ring load_mirror 0
 lassign [strip load_mirror 1] x1 y1 x2 y2
 set y [gate load_mirror bottom 16.64]
@@ -447,8 +451,8 @@ track $t0 0.6 [centre hold_p 1]
 
 # ramp from the array down to the discharge drains and the pair
 riser 29.95 $hi_n [expr {$ay - 1.5}]
-via1 29.95 $t1
-track $t1 21.6 29.95
+via1 29.95 $t4
+track $t4 22.0 29.95
 via1 29.95 $ramp_line
 
 # trim inverter
