@@ -2,7 +2,7 @@
 
 namespace eval timer {
 
-# charging unit length in um; the same number is in circuits/quaspad_timer.spice
+# charging unit length in um, which the circuit file repeats
 variable charge_length 30.95
 
 variable parking 0
@@ -120,8 +120,8 @@ proc shapes {name layer} {
     return $out
 }
 
-# MOSFET with its diffusion centred on yband; its metal1 is sorted into
-# source and drain strips, gate pads above and below, and the guard-ring strip
+# MOSFET with its diffusion centred on yband. Its metal1 is sorted into
+# source and drain strips, gate pads above and below, and the guard-ring strip.
 proc mos {name device x yband args} {
     variable origin
     variable strips
@@ -196,8 +196,8 @@ proc tier {name indices y} {
     rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.16}]
 }
 
-# strips run straight to the guard-ring strip, which is joined to the rail at rail_y;
-# shift moves the run off a neighbouring gate pad (an outer strip only)
+# strips run straight to the guard-ring strip, and an outer strip can be
+# shifted (shift -1 or 1) to clear the gate pad beside it
 proc to_ring {name indices {shift 0}} {
     variable ring
     lassign $ring($name) rx1 ry1 rx2 ry2
@@ -233,7 +233,7 @@ proc mim {name cx cy width height side args} {
 
 }
 
-cellname create timer_scratch
+if {[cellname list exists timer_scratch] eq 0} { cellname create timer_scratch }
 load quaspad_timer -force
 set timer::saved_units [lindex [units] 0]
 set timer::saved_snap [snap]
