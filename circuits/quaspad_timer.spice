@@ -9,7 +9,7 @@
 xhold_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 
-* charging segment, two units of 30.95 um, 30.3 kOhm
+* charging segment, two units of 30.95 um, 30.2 kOhm
 * The unit length centres the extracted dead time between its limits, about
 * 1 ns per um at the geometric mean of slow_hot and fast_cold. The layout
 * script draws the same length (charge_length).
@@ -101,7 +101,7 @@ xtail4 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xtail5 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* 4 um2 each for an offset near 2.4 mV sigma, 0.14 ns of hold-off
+* 4 um2 each for an offset near 3.9 mV sigma, 0.2 ns of hold-off
 * Low-threshold devices, because with the tap at 0.81 V (slow) a standard
 * pair leaves the tail in triode at 15 uA.
 xpair_tap mirror tap tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
