@@ -20,13 +20,24 @@ test: unit layout signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Magic in batch, in build/layout because it saves .mag files where it runs.
-# A script error leaves Magic at its prompt, so stdin is closed and the GDS checked.
+# Magic in batch: each block in a folder of its own, because Magic saves .mag
+# files where it runs, then the top cell from the blocks' GDS. A script error
+# leaves Magic at its prompt, so stdin is closed and every GDS is checked.
+BLOCKS := load pullup reset sense shifter control timer
+MAGIC := timeout 600 magic -dnull -noconsole -rcfile $(MAGIC_RC)
+
 layout:
 	@test -f "$(MAGIC_RC)" || { echo "missing kit: $(MAGIC_RC)"; exit 1; }
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && timeout 600 magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/quaspad_channel.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@grep -i "error" build/layout/magic.log && exit 1 || true
+	@for block in $(BLOCKS); do \
+	  mkdir -p build/layout/$$block && cd build/layout/$$block && \
+	  printf 'source ../../../layout/quaspad_%s.tcl\nquit -noprompt\n' $$block > run.tcl && \
+	  { $(MAGIC) run.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }; } && \
+	  { ! grep -i "error" magic.log || exit 1; } && \
+	  test -s quaspad_$$block.gds && mv quaspad_$$block.gds .. && cd ../../.. || { echo "quaspad_$$block was not drawn"; exit 1; }; \
+	done
+	cd build/layout && $(MAGIC) ../../layout/quaspad_channel.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@! grep -i "error" build/layout/magic.log || exit 1
 	@test -s build/layout/quaspad_channel.gds || { echo "build/layout/quaspad_channel.gds was not written"; tail -20 build/layout/magic.log; exit 1; }
 
 # SIGNOFF OPEN and PASS exit 0, FAIL and ERROR do not

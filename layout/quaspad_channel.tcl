@@ -1,17 +1,32 @@
 # quaspad_channel: the seven blocks placed and joined with straight wires
 
-set layout_dir [file dirname [file normalize [info script]]]
+# Each block script runs in a Magic process of its own and writes its GDS
+# (make layout); here the GDS files are read back as they are, so the top cell
+# carries exactly the shapes that each block wrote.
 set blocks {load pullup reset sense shifter control timer}
-foreach block $blocks {
-    source [file join $layout_dir quaspad_$block.tcl]
-}
+set ports [dict create \
+    load {anode vdd vss} \
+    pullup {anode quench_n vq} \
+    reset {anode rearm vss} \
+    sense {anode detect rearm th0 th1 vq vdd vss} \
+    shifter {busy out vdd vss} \
+    control {detect timeout out quench_n busy hold rearm vq vdd vss} \
+    timer {hold timeout dt0 dt1 dt2 vdd vss}]
 
 units internal
 snap internal
+gds readonly true
+foreach block $blocks {
+    gds read quaspad_$block.gds
+}
 
-# All sizes below are in um and drawn on the 5 nm grid.
-proc grid {value} { return [expr {round($value * 200)}] }
-proc um {value} { return [expr {$value / 200.0}] }
+# All sizes below are in um. Reading a block whose labels sit off the 5 nm
+# grid makes Magic refine its internal grid, so the scale is measured here.
+box 0 0 0 0
+box 0um 0um 1um 1um
+set per_um [lindex [box values] 2]
+proc grid {value} { return [expr {round($value * $::per_um)}] }
+proc um {value} { return [expr {double($value) / $::per_um}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
@@ -26,11 +41,13 @@ foreach block $blocks {
     select top cell
     lassign [box values] x1 y1 x2 y2
     dict set size $block [list [um $x1] [um $y1] [um $x2] [um $y2]]
-    for {set index [port first]} {$index >= 0} {set index [port $index next]} {
-        set port [port $index name]
-        select top cell
+    foreach port [dict get $ports $block] {
+        box 0 0 0 0
         findlabel $port
         lassign [box values] x1 y1 x2 y2
+        if {$x1 == $x2 && $y1 == $y2} {
+            error "quaspad_$block has no label $port"
+        }
         dict set pins $block $port [list [um $x1] [um $y1] [um $x2] [um $y2]]
     }
 }
@@ -96,22 +113,26 @@ foreach block $blocks {
     set channel_right [expr {max($channel_right, [right_of $block])}]
 }
 
-# via stacks, centred on x y
+# via stacks, centred on x y; Magic's contact area holds the cut and its border
 proc via1_at {x y} {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
-# The metal2 pad is only as wide as a block pin; the pin's own length gives the
-# via its wider end enclosure.
-proc via2_at {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+# The metal2 pad is no wider than a block pin and runs along it (direction
+# v or h), to give the via its wider enclosure on two opposite edges.
+proc via2_at {x y {direction v}} {
+    if {$direction eq "v"} {
+        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.23}] [expr {$x + 0.14}] [expr {$y + 0.23}]
+    } else {
+        rect metal2 [expr {$x - 0.23}] [expr {$y - 0.14}] [expr {$x + 0.23}] [expr {$y + 0.14}]
+    }
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 proc via3_at {x y} {
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 proc vertical {layer x y1 y2} {
@@ -161,34 +182,48 @@ lassign [pin load anode] x1 y1 x2 y2
 lassign [pin sense anode] sx1 sy1 sx2 sy2
 rect metal2 $x1 $y1 $sx2 $y2
 
-# Each signal leaves its lower pin on metal3, jogs on a metal4 track and
-# climbs on metal3 to the upper pin.
-proc join_pins {net lower_block upper_block track_y} {
-    set x_low [pin_x $lower_block $net]
-    set x_high [pin_x $upper_block $net]
-    lassign [pin $lower_block $net] x1 y1 x2 y2
-    set y_low [expr {$y2 - 0.25}]
-    lassign [pin $upper_block $net] x1 y1 x2 y2
-    set y_high [expr {$y1 + 0.25}]
-    via2_at $x_low $y_low
-    vertical metal3 $x_low $y_low $track_y
-    via3_at $x_low $track_y
+# Each signal runs from its pin to its own metal4 track in the gap between two
+# rows, either on metal2 straight off a pin that faces the gap, or on metal3
+# from a via on a pin that faces away from it, over its own block.
+proc via_stack {x y} {
+    via2_at $x $y
+    via3_at $x $y
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+proc to_track {block net track_y riser} {
+    set x [pin_x $block $net]
+    lassign [pin $block $net] x1 y1 x2 y2
+    if {$riser eq "metal2"} {
+        set y [expr {$track_y > $y2 ? $y1 : $y2}]
+        rect metal2 $x1 [expr {min($y, $track_y)}] $x2 [expr {max($y, $track_y)}]
+    } else {
+        set y [expr {$track_y > $y2 ? $y2 - 0.25 : $y1 + 0.25}]
+        set direction [expr {$x2 - $x1 > $y2 - $y1 ? "h" : "v"}]
+        if {$direction eq "h"} {
+            set y [expr {($y1 + $y2) / 2}]
+        }
+        via2_at $x $y $direction
+        vertical metal3 $x $y $track_y
+    }
+    via_stack $x $track_y
+    return $x
+}
+proc join_pins {net lower_block lower_riser upper_block upper_riser track_y} {
+    set x_low [to_track $lower_block $net $track_y $lower_riser]
+    set x_high [to_track $upper_block $net $track_y $upper_riser]
     horizontal metal4 $track_y $x_low $x_high
-    via3_at $x_high $track_y
-    vertical metal3 $x_high $track_y $y_high
-    via2_at $x_high $y_high
     box [grid [expr {$x_high - 0.2}]] [grid [expr {$track_y - 0.2}]] [grid [expr {$x_high + 0.2}]] [grid [expr {$track_y + 0.2}]]
     label $net c metal4
 }
 
 set track_y [expr {$row_top + 1.0}]
-foreach {net block} {quench_n pullup rearm reset detect sense busy shifter out shifter} {
-    join_pins $net $block control $track_y
+foreach {net block riser} {quench_n pullup metal3 rearm reset metal2 detect sense metal2 busy shifter metal3 out shifter metal3} {
+    join_pins $net $block $riser control metal2 $track_y
     set track_y [expr {$track_y + $track_pitch}]
 }
 set track_y [expr {[top_of control] + 1.0}]
 foreach net $upper_tracks {
-    join_pins $net control timer $track_y
+    join_pins $net control metal2 timer metal2 $track_y
     set track_y [expr {$track_y + $track_pitch}]
 }
 

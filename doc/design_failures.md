@@ -41,3 +41,30 @@ These are design targets of the channel plan, not rows of the specification. Eve
 | out edges | 0.1 to 0.2 ns | 0.22 ns rise, 0.18 ns fall at slow | anode block bench |
 
 The timer's larger current costs about 2.9 pC a count against 2.2 pC in the plan; the channel draws 6.0 uA at 1 Mcount/s against the 20 uA limit.
+
+## Extraction counted the MIM units twice
+
+The first timer layout extracted 11% slow (40.42 against 36.30 ns of hold-off at tt). Magic counts the metal4-to-metal3 capacitance inside every MIM unit, about 8 fF a unit at full cover, which the kit's MIM model already holds, and a solid metal4 ramp plate covered the whole array. Each unit's top-plate contact is now a band over a fifth of its height, joined by straps, and the ramp runs on its own metal4 track. The timer's extraction shift fell to 6.9%. The dead time is centred on this extraction, which is the closer one to silicon.
+
+## Comparator output too slow in the drawn timer
+
+The comparator's output first ran 67 um to the logic and carried 15 fF, 6 fF of it to hold, which added about 1 ns to the hold-off. The sharpening inverter now sits next to the comparator.
+
+## Comparator tail in triode at the slow corner
+
+With the standard thin-oxide input pair the tail sat in triode at slow and gave 15.5 uA in mid-hold against the 20 uA target. The pair is now nfet_01v8_lvt, which gives 18.7 uA in mid-hold and 24 uA at the trip. The timer's own sigma/mean rose from 0.88% to 1.05% (30 samples at tt). The target is still missed early in the hold-off, and a sixth tail unit would cost about 6 uA of hold current.
+
+## Layout rules met while the blocks were drawn
+
+- Guard-ring devices placed edge to edge broke metal1 and contact spacing between their rings, and a switch ring 0.21 um from a native ring broke diff/tap.3 (0.27 um). Devices are now spaced 0.35 um apart and the native row was raised.
+- A thick device whose p-well sat on the block's origin put the thick-oxide marker 5 nm below the block. Those devices were raised by 10 nm.
+- Metal2 that stopped flush with a via broke m2.5. Pin strips now run 0.03 um past their vias.
+- The sense stage's vdd well and the shifter's thick-oxide well broke nwell.8 (2 um) when abutted. Every block keeps its wells 1 um inside its side edges.
+- Multi-finger short-gate devices get their gate contacts on alternate sides, and the unused pads were under the metal1 minimum area. A poly bar joins the fingers and the unused pads are stretched.
+- Blocks abutted with rails of different supplies at one height shorted vq to vdd and vss in LVS. The top cell keeps a 1 um gap between blocks, bridges the anode strip across it and brings every rail to its own strap.
+
+## Magic batch runs that stopped half way
+
+- Reusing a device instance name across block scripts (`xswitch`) made the device generator treat it as an existing instance when the scripts were sourced in one session, and the run stopped. Every instance name now starts with its block's name.
+- Writing device cells in the middle of a script made Magic report a timestamp error on save. The timer generates each device in a scratch cell and writes it before placing it.
+- A run that found .mag files of an earlier run in its working folder failed to read the generated subcells. `make layout` starts from an empty build/layout.
