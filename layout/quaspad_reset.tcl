@@ -20,31 +20,35 @@ proc place_device {name device x y args} {
 set width 640
 set height 1860
 set x 320
-set y 929
+set y 960
 
+# Two 7 um fingers on one drain. The guard ring's metal1 strip sits on the vss
+# rail, the outer sources drop to it and the gate pads join above the drain.
 place_device reset_switch sky130_fd_pr__nfet_g5v0d10v5 $x $y \
-    w 7 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100
+    w 7 l 0.5 nf 2 guard 1 topc 1 botc 0 viagb 100
 
-# vss rail
+# vss rail and both sources
 box 0 0 $width 96
 paint metal1
+foreach side {-1 1} {
+    box [expr {$x + $side * 158 - 23}] 0 [expr {$x + $side * 158 + 23}] [expr {$y - 719}]
+    paint metal1
+}
 
-# source and guard down to vss
-box [expr {$x - 102}] 0 [expr {$x - 56}] [expr {$y - 731}]
+# gate pads joined, up to the rearm pin
+box [expr {$x - 125}] [expr {$y + 701}] [expr {$x + 125}] [expr {$y + 747}]
 paint metal1
-
-# gate up to the rearm pin
-box [expr {$x - 46}] [expr {$y + 701}] [expr {$x + 46}] [expr {$y + 759}]
+box [expr {$x - 40}] [expr {$y + 698}] [expr {$x + 40}] [expr {$y + 750}]
 paint metal1
-box [expr {$x - 26}] [expr {$y + 701}] [expr {$x + 26}] [expr {$y + 753}]
+box [expr {$x - 26}] [expr {$y + 698}] [expr {$x + 26}] [expr {$y + 750}]
 paint via1
-box [expr {$x - 30}] [expr {$y + 695}] [expr {$x + 30}] $height
+box [expr {$x - 30}] [expr {$y + 692}] [expr {$x + 30}] $height
 paint metal2
 
 # drain to the anode strip
-box [expr {$x + 53}] 360 [expr {$x + 105}] 440
+box [expr {$x - 26}] 360 [expr {$x + 26}] 440
 paint metal1
-box [expr {$x + 53}] 374 [expr {$x + 105}] 426
+box [expr {$x - 26}] 374 [expr {$x + 26}] 426
 paint via1
 box 0 370 $width 430
 paint metal2
@@ -53,7 +57,7 @@ paint metal2
 box 0 370 $width 430
 label anode c metal2
 port make
-box [expr {$x - 30}] [expr {$y + 695}] [expr {$x + 30}] $height
+box [expr {$x - 30}] [expr {$y + 692}] [expr {$x + 30}] $height
 label rearm c metal2
 port make
 box 0 0 $width 96
