@@ -33,7 +33,7 @@ xload anode vdd_load load_return quaspad_load
 vload_return load_return 0 0
 xpullup anode quench_n vq_pullup quaspad_pullup
 xreset anode rearm 0 quaspad_reset
-xsense anode detect th0 th1 vq_sense vdd_sense 0 quaspad_sense
+xsense anode detect rearm th0 th1 vq_sense vdd_sense 0 quaspad_sense
 xshifter busy out vdd_shifter 0 quaspad_shifter
 
 * untrimmed

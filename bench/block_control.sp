@@ -9,10 +9,10 @@ vvdd vdd 0 {vdd}
 * block
 xcontrol detect timeout out quench_n busy hold rearm vq vdd 0 quaspad_control
 
-* loads: pull-up gate and wire, shifter input, reset gate, timer input
+* loads: pull-up gate and wire, shifter input, reset and blanking gates, timer input
 cquench quench_n 0 35f
 cbusy busy 0 5f
-crearm rearm 0 20f
+crearm rearm 0 45f
 chold hold 0 10f
 
 * latches start clear
@@ -43,6 +43,13 @@ cheld held 0 1p
 banode 0 anode_high i=(v(photon) > 0.5) ? (1 - v(anode_high)) : ((v(rearm_copy) > 0.5 && v(rearm_04) > 0.5 && v(held) < 0.5) ? -v(anode_high) : 0)
 canode anode_high 0 1p
 
+* sense: detect is blanked while rearm is high, and a held anode crosses the
+* trip point 0.3 ns after rearm falls
+bblank_copy blank_copy 0 v=v(rearm_copy)
+trearm_03 blank_copy 0 rearm_03 0 z0=50 td=0.3n
+rrearm_03 rearm_03 0 50
+bsense sense_high 0 v=(v(anode_high) > 0.5 && v(rearm_copy) < 0.5 && v(rearm_03) < 0.5) ? 1 : 0
+
 * DC paths for the flag capacitors
 rheld held 0 1g
 ranode anode_high 0 1g
@@ -62,7 +69,7 @@ texpired expired 0 expired_late 0 z0=50 td=0.5n
 rexpired expired_late 0 50
 
 * drivers: 100 ps edges through 1.5 kOhm
-bdetect_level detect_level 0 v={vq}*v(anode_high)
+bdetect_level detect_level 0 v={vq}*v(sense_high)
 bout_level out_level 0 v=v(vdd)*v(busy_late)
 btimeout_level timeout_level 0 v=v(vdd)*max(v(expired), v(expired_late))
 rdetect_edge detect_level detect_edge 45
@@ -96,7 +103,6 @@ let rearm_fall = -1
 let rearm_rise2 = -1
 let rearm_fall2 = -1
 let quench_fall2 = -1
-let detect_fall = -1
 let rearm_start = -1
 meas tran detect_rise when detect_x=0.5 rise=1
 meas tran quench_fall when quench_x=0.5 fall=1
@@ -106,7 +112,6 @@ meas tran rearm_fall when rearm_x=0.5 fall=1
 meas tran quench_fall2 when quench_x=0.5 fall=2
 meas tran rearm_rise2 when rearm_x=0.5 rise=2
 meas tran rearm_fall2 when rearm_x=0.5 fall=2
-meas tran detect_fall when detect_x=0.5 fall=1
 meas tran rearm_start when rearm_x=0.1 rise=1
 
 * busy rising edges over the whole run
@@ -139,10 +144,9 @@ if rearm_rise > 0 and rearm_fall > 0 and quench_fall2 > 0
 else
   echo "t_rearm_held_ns not measured: rearm or second quench_n edge missing"
 end
-if rearm_rise2 > 0 and rearm_fall2 > 0 and detect_fall > 0
+if rearm_rise2 > 0 and rearm_fall2 > 0
   let t_rearm_ns = (rearm_fall2 - rearm_rise2)*1e9
-  let t_detect_low_to_end_ns = (rearm_fall2 - detect_fall)*1e9
-  print t_rearm_ns t_detect_low_to_end_ns
+  print t_rearm_ns
 else
   echo "t_rearm_ns not measured: second rearm pulse missing"
 end

@@ -14,10 +14,10 @@ vvdd vdd 0 pwl(0 0 {vdd_start} 0 {vdd_start + 10u} {vdd})
 * block
 xcontrol detect timeout out quench_n busy hold rearm vq vdd 0 quaspad_control
 
-* loads: pull-up gate and wire, shifter input, reset gate, timer input
+* loads: pull-up gate and wire, shifter input, reset and blanking gates, timer input
 cquench quench_n 0 35f
 cbusy busy 0 5f
-crearm rearm 0 20f
+crearm rearm 0 45f
 chold hold 0 10f
 
 * inputs idle at 0 V, then one detect pulse 1 us after both supplies are up

@@ -4,33 +4,33 @@
 .include supplies.sp
 .include rearm_photon.sp
 .csparam vdd_now = {vdd}
+.csparam vq_now = {vq}
 
-* photons at rest (5 ns, 220 ns) and inside the hold-off (25 ns)
+* photons at rest (5 ns) and inside the hold-off (25 ns)
 iphoton 0 photon pwl(0 0 5n 0 5.02n 1m 5.12n 1m 5.14n 0
-+ 25n 0 25.02n 1m 25.12n 1m 25.14n 0
-+ 220n 0 220.02n 1m 220.12n 1m 220.14n 0)
++ 25n 0 25.02n 1m 25.12n 1m 25.14n 0)
 
-* one photon 0.2 ns into the first rearm
-vrearm_window rearm_window 0 pwl(0 0 10n 0 10.1n 1 58n 1 58.1n 0)
-xrearm_light rearm_level photon rearm_window quaspad_rearm_light delay=0.2n
+* the pattern follows the rearm pulses, so it holds for any dead time:
+* rearm 1 holds a photon 0.2 ns after the anode falls through V_EX - RD*I_L,
+* rearm 2 is followed by 20 ns with no photon and then a photon at rest,
+* rearm 3 by a photon 0.5 ns after it ends, just after re-arm,
+* and rearm 4 by no photon to the end of the run
+xheld_light held_level since_rise rearm_done photon quaspad_held_light done=0 delay_ns=0.2
+xrest_light held_level since_fall rearm_done photon quaspad_rearmed_light done=2 delay_ns=20
+xrearmed_light held_level since_fall rearm_done photon quaspad_rearmed_light done=3 delay_ns=0.5
 
-* a photon 0.5 ns after each rearm that ends before 150 ns, just after the
-* diode is armed again (bench-only level of rearm falling)
-brearm_low rearm_low 0 v = v(xchannel.rearm) < {vq/2} ? 1 : 0
-vrearm_end_window rearm_end_window 0 pwl(0 0 10n 0 10.1n 1 150n 1 150.1n 0)
-xrearmed_light rearm_low photon rearm_end_window quaspad_rearm_light delay=0.5n
-
-.tran 5p 290n
+.tran 5p 300n
 
 .control
-save v(monitor) v(out) i(vvq)
+save v(monitor) v(out) v(xchannel.rearm) i(vvq)
 run
+let rearm_level = vq_now / 2
 
 * avalanches and out edges
 let edge_signal = v(monitor)
 let edge_level = 0.1
 let edge_from = 0
-let edge_to = 290n
+let edge_to = 300n
 source bench/edges.ctl
 let avalanches = edge_count
 let edge_signal = v(out)
@@ -51,24 +51,58 @@ while k <= avalanches
   let k = k + 1
 end
 
-* photons at rest must both fire
+* the photon at rest at 5 ns must fire
 let edge_signal = v(monitor)
 let edge_level = 0.1
 let edge_from = 4.9n
 let edge_to = 7n
 source bench/edges.ctl
-let rest_first = edge_count
-let edge_from = 219.9n
-let edge_to = 222n
-source bench/edges.ctl
-let rest_last = edge_count
-if rest_first < 0.5
+if edge_count < 0.5
   let count_errors = count_errors + 1
-end
-if rest_last < 0.5
-  let count_errors = count_errors + 1
+  echo "count error: the photon at rest gave no avalanche"
 end
 
+* the held photon must still carry the latch current when rearm 1 ends
+let rearm_end_1 = -1
+meas tran rearm_end_1 when v(xchannel.rearm)=$&rearm_level fall=1
+if rearm_end_1 > 0
+  meas tran held_monitor find v(monitor) at=$&rearm_end_1
+  if held_monitor <= 0.1
+    let count_errors = count_errors + 1
+    echo "photon lost: the photon 0.2 ns into rearm 1 carried no more than 100 uA when rearm fell"
+  end
+else
+  let count_errors = count_errors + 1
+  echo "count error: rearm 1 never ended"
+end
+
+* no out edge in the 20 ns after rearm 2 and after rearm 4 to the end
+let rearm_end_2 = -1
+let rearm_end_4 = -1
+meas tran rearm_end_2 when v(xchannel.rearm)=$&rearm_level fall=2
+meas tran rearm_end_4 when v(xchannel.rearm)=$&rearm_level fall=4
+let edge_signal = v(out)
+let edge_level = vdd_now / 2
+if rearm_end_2 > 0
+  let edge_from = rearm_end_2
+  let edge_to = rearm_end_2 + 19.9n
+  source bench/edges.ctl
+  let quiet_edges = edge_count
+else
+  let quiet_edges = 1
+  echo "count error: rearm 2 never ended"
+end
+if rearm_end_4 > 0
+  let edge_from = rearm_end_4
+  let edge_to = 300n
+  source bench/edges.ctl
+  let quiet_edges = quiet_edges + edge_count
+else
+  let quiet_edges = quiet_edges + 1
+  echo "count error: rearm 4 never ended"
+end
+let count_errors = count_errors + quiet_edges
+
 let i_vq_peak_ma = -vecmin(i(vvq)) * 1e3
-print avalanches out_edges i_vq_peak_ma count_errors
+print avalanches out_edges quiet_edges i_vq_peak_ma count_errors
 .endc

@@ -17,7 +17,10 @@ vth1 th1_drive 0 {code_th1 * vdd}
 rth0 th0_drive th0 10k
 rth1 th1_drive th1 10k
 
-xsense anode detect th0 th1 vq vdd 0 quaspad_sense
+* rearm held low by the control's driver
+rrearm rearm 0 1k
+
+xsense anode detect rearm th0 th1 vq vdd 0 quaspad_sense
 
 * control input, g5v0d10v5 inverter, and its wire
 xloadp load_out detect vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58

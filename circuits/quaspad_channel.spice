@@ -14,7 +14,7 @@
 xload anode vdd vss quaspad_load
 xpullup anode quench_n vq quaspad_pullup
 xreset anode rearm vss quaspad_reset
-xsense anode detect th0 th1 vq vdd vss quaspad_sense
+xsense anode detect rearm th0 th1 vq vdd vss quaspad_sense
 
 * latches, hold-off and output
 xcontrol detect timeout out quench_n busy hold rearm vq vdd vss quaspad_control

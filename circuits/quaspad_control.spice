@@ -1,4 +1,4 @@
-* quaspad_control: busy and recovery latches with power-on clear
+* quaspad_control: busy and recovery latches, rearm pulse and power-on clear
 .subckt quaspad_control detect timeout out quench_n busy hold rearm vq vdd vss
 
 * vdd-absent detector, vq side
@@ -25,86 +25,107 @@ xgood_inv2_n vq_low vq_good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xok_p supply_ok vdd_missing vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ ratioed against xok_n2
 xok_n1 supply_ok vdd_missing vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, static
 xok_n2 supply_ok vq_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ wins with its gate at vdd 1.62 V
-xclear_p power_clear supply_ok vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ static
-xclear_n power_clear supply_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ static
 
 * busy latch, clear dominant
 * quench_n is the latch node, so detect reaches the pull-up gate in one stage
-* and the release comes straight from recovery_n. The set also waits for
-* clear_n, so it can't return while rearm is high.
-* quench_n = not((detect or busy) and recovery_n and clear_n)
-xbusy_n1 quench_n detect busy_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ set in 0.16 ns into 35 fF, tt
-xbusy_n2 quench_n busy busy_a vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ hold only
-xbusy_n3 busy_a recovery_n busy_b vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ wide so the stack stays fast
-xbusy_n4 busy_b clear_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13 $ same
-xbusy_p1 busy_c detect vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ rest hold only
-xbusy_p2 quench_n busy busy_c vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ rest hold only
-xbusy_p3 quench_n recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ release edge into 35 fF
-xbusy_p4 quench_n clear_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4 $ holds quench_n high through rearm
-xbusy_inv_p busy quench_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4 $ shifter input and feedback
-xbusy_inv_n busy quench_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.38 as=0.38 pd=2.5 ps=2.5 $ same
+* and the release comes straight from recovery_n. While recovery is high the
+* set is blocked, and when it falls a detect still high sets busy as a level.
+* quench_n = not((detect or busy) and recovery_n and supply_ok)
+xbusy_n1 quench_n detect busy_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ set in 0.16 ns into 35 fF, tt
+xbusy_n2 quench_n busy busy_a vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold only
+xbusy_n3 busy_a recovery_n busy_b vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so the stack stays fast
+xbusy_n4 busy_b supply_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same
+xbusy_p1 busy_c detect vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rest hold only
+xbusy_p2 quench_n busy busy_c vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rest hold only
+xbusy_p3 quench_n recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ release edge into 35 fF
+xbusy_p4 quench_n supply_ok vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-on clear only
+xbusy_inv_p busy quench_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ shifter input and feedback
+xbusy_inv_n busy quench_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ same
 cbusy busy vss 2f $ estimated wire load
 
-* set blocked until rearm has fallen
-* clear_n = not(rearm or power_clear)
-xclear_n_p1 clear_a rearm vq vq sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7 $ sets the retrigger delay
-xclear_n_p2 clear_n power_clear clear_a vq sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7 $ same
-xclear_n_n1 clear_n rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum
-xclear_n_n2 clear_n power_clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum
+* timeout into the vq domain
+* timeout swings only to vdd, so a cross-coupled shifter gives the recovery
+* latch a full-swing input and both of its nodes are driven at all times.
+* shift_b follows timeout and falls in one stage, so it ends recovery, while
+* the buffered timeout_q rises in two and sets it.
+xtimeout_inv_p timeout_n timeout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small load on timeout
+xtimeout_inv_n timeout_n timeout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
+xshift_n1 shift_a timeout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three times its PMOS with the gate at vdd 1.62 V, ss 85 C
+xshift_n2 shift_b timeout_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xshift_p1 shift_a shift_b vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ cross pair
+xshift_p2 shift_b shift_a vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same
+xtimeout_q_p timeout_q shift_a vq vq sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ recovery latch inputs, about 15 fF
+xtimeout_q_n timeout_q shift_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ same
 
 * recovery latch
-* Set by timeout only while busy is high, and held while detect is high and
-* the long recovery timer has not run out. timeout reaches only NMOS gates because it swings
-* to vdd, so a long keeper holds recovery_n high through the hold-off.
-xrecovery_set1 recovery_n timeout recovery_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ gate at vdd 1.62 V
-xrecovery_set2 recovery_a busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ same stack
-xrecovery_hold1 recovery_n recovery recovery_b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ latch hold only
-xrecovery_hold2 recovery_b detect recovery_c vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ same
-xrecovery_hold3 recovery_c limit_n recovery_d vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ same
-xrecovery_hold4 recovery_d supply_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ same
-xrecovery_end_p1 recovery_e detect vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ ends on detect low in one stage
-xrecovery_end_p2 recovery_n busy recovery_e vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ no fight with the set
-xrecovery_limit_p recovery_n limit_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13 $ ends on the long timer; a held photon waits on this edge
-xrecovery_ok_p recovery_n supply_ok vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ power-on clear
-xrecovery_keep recovery_n recovery vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak, loses to the set stack
-xrecovery_inv_p recovery recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ light, off the timed paths
-xrecovery_inv_n recovery recovery_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ same
-
-* recovery timers
-* Two starved pull-downs on gate capacitors, both timed from the rise of
-* recovery. The short one ends rearm once the reset has had time to bring the
-* anode back at the weakest corner. The long one ends recovery if detect is
-* still high then, which happens only when a photon is held by the reset, so
-* busy sets on it as a level. A normal cycle ends recovery on detect low, at
-* least 0.3 ns before the long one runs out (ff, -20 C, vq 3.6 V is closest).
-xstop_p stop_slow recovery vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ fast restore after recovery
-xstop_n stop_slow recovery vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ rearm width about 1.1 ns, tt
-xstop_c vss stop_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ about 12 fF of gate
-xstop_inv_p rearm_stop stop_slow vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ squares the ramp
-xstop_inv_n rearm_stop stop_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ same
-
-xlimit_p limit_slow recovery vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ fast restore after recovery
-xlimit_n limit_slow recovery vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ recovery ends by 1.8 ns after rearm rises, tt
-xlimit_c vss limit_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ about 12 fF of gate
-xlimit_inv1_p limit limit_slow vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ squares the ramp
-xlimit_inv1_n limit limit_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ same
-xlimit_inv2_p limit_n limit vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4 $ drives the latch
-xlimit_inv2_n limit_n limit vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ turns on the wide release PMOS
+* Set by timeout while busy is high. Held while supply_ok is high until the
+* rearm pulse is done, and also while timeout is still high, so busy can't set
+* again before the timer has been cleared.
+* recovery_n = not(timeout_q and busy or recovery and supply_ok and (done_n or timeout_q))
+* The pull-up is written as not timeout_q and (not recovery or not supply_ok or
+* not done_n), or not busy and (not recovery or not supply_ok), so the release
+* goes through two PMOS in series.
+xrecovery_set1 recovery_n timeout_q recovery_a vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starts the release, into about 25 fF
+xrecovery_set2 recovery_a busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same stack
+xrecovery_hold1 recovery_n recovery recovery_b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch hold only
+xrecovery_hold2 recovery_b supply_ok recovery_c vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xrecovery_hold3 recovery_c done_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xrecovery_hold4 recovery_c shift_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xrecovery_end1 recovery_d shift_b vq vq sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ release edge, 25 fF in 0.15 ns
+xrecovery_end2 recovery_n done_n recovery_d vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same, smaller to keep done_n fast
+xrecovery_up1 recovery_n recovery recovery_d vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ idle hold only
+xrecovery_up2 recovery_n supply_ok recovery_d vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-on clear
+xrecovery_up3 recovery_e busy vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ completes the gate, static only
+xrecovery_up4 recovery_n recovery recovery_e vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xrecovery_up5 recovery_n supply_ok recovery_e vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+xrecovery_inv_p recovery recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light, off the timed paths
+xrecovery_inv_n recovery recovery_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ same
 
 * quench_n confirmed high
 * The weak NMOS puts the trip point high, so the pull-up is off before rearm
 * starts.
-xseen_p quench_seen_n quench_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ high trip point
-xseen_n quench_seen_n quench_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ same
+xseen_p quench_seen_n quench_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high trip point
+xseen_n quench_seen_n quench_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same
+
+* arm = recovery and quench_n confirmed high
+xarm_p1 arm_a recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ starts rearm, about 15 fF
+xarm_p2 arm quench_seen_n arm_a vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xarm_n1 arm recovery_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum
+xarm_n2 arm quench_seen_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum
+xarm_inv_p arm_n arm vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector enable
+xarm_inv_n arm_n arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+
+* reset replica
+* A 1/20 copy of the reset, driven by rearm itself, discharges a gate
+* capacitor precharged to vq, so the pulse follows the reset's own edge and
+* strength over process, supply and temperature.
+xreplica_pre replica recovery vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge between pulses
+xreplica replica rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ reset width over 20
+xreplica_cap vss replica vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=4 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ about 45 fF in inversion, sets the pulse length
+
+* replica level detector
+* The replica's NMOS has a diode under its source, so the detector trips when
+* the replica falls through about 2 V whatever vq is. A higher vq then gives a
+* longer swing, which offsets the stronger reset at the fast corners. The
+* pull-up is on only while armed, and done sits near 1 V until the trip, so
+* only the inverter below reads it. Its output turns on a second pull-up,
+* which makes the trip regenerative.
+xdetect_p done arm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ratioed against the pair below
+xdetect_boost done done_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ positive feedback
+xdetect_n done replica detect_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ wide, so the trip stays near two thresholds
+xdetect_diode detect_mid detect_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ same
+xdetect_idle done arm_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds done low between pulses
+xdone_inv_p done_n done vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trip near vq/2, well above done's low level
+xdone_inv_n done_n done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the NAND and the recovery release, about 30 fF
 
 * rearm driver
-* rearm = recovery and quench_n confirmed high and not rearm_stop
-xrearm_p1 rearm_a quench_seen_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13 $ reset gate and wire, about 25 fF, three in series
-xrearm_p2 rearm_b recovery_n rearm_a vq sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13 $ same
-xrearm_p3 rearm rearm_stop rearm_b vq sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13 $ same
-xrearm_n1 rearm quench_seen_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ off edge not timed
-xrearm_n2 rearm recovery_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ ends rearm on recovery_n
-xrearm_n3 rearm rearm_stop vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ ends rearm on the short timer
+* rearm = arm and done_n
+xrearm_nand_n1 rearm_n done_n rearm_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rearm rise, driver gates about 30 fF
+xrearm_nand_n2 rearm_a arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xrearm_nand_p1 rearm_n done_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the timed end of the pulse
+xrearm_nand_p2 rearm_n arm vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off the timed end
+xrearm_p rearm rearm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ reset gate and wire, about 40 fF, in 0.1 ns
+xrearm_n rearm rearm_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16 $ fall edge
 
 * hold gate, vdd side
 * hold = out and not vq_low

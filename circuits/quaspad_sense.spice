@@ -1,5 +1,5 @@
 * quaspad threshold sense
-.subckt quaspad_sense anode detect th0 th1 vq vdd vss
+.subckt quaspad_sense anode detect rearm th0 th1 vq vdd vss
 
 * input clamp
 * native with its gate at vdd, input holds near 1.2 to 1.6 V while the anode is at vq
@@ -7,8 +7,23 @@ xclamp anode vdd input vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58
 
 * first inverter pull-up
 * weak: sets the trip point against three legs, 11 to 23 uA while the input is clamped
-* l=0.5 rather than longer, for a faster release after rearm
 xload first input vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* blanking during rearm
+* The PMOS holds first high against all five legs with the input clamped
+* (first above 0.74 vq at every corner), so detect is low during rearm and the
+* stage is already idle when rearm ends.
+xblank_inv_p rearm_n rearm vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ blanking and dummy gates, about 25 fF
+xblank_inv_n rearm_n rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+xblank first rearm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ two fingers share the drain on first
+
+* reset charge dummy
+* Drain and source both on the anode, so it takes up the channel charge that
+* the reset drops there when it turns off. It is a little over a third of the
+* reset's width rather than half, because the fast rearm fall sends less than
+* half of the reset's charge to the anode. It sits here because this block
+* already has the inverted rearm.
+xdummy anode rearm_n anode vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ leaves under 4 mV at 5 ns over the corners
 
 * native pull-down legs
 * Every leg has the same series switch, even the ones that are always on, so
@@ -36,7 +51,6 @@ xth0n th0_n th0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * output inverter
 * drives the control's detect input, about 17 fF with wire
-* n 1.5 um: detect must fall well before the control's recovery limit runs out
 xoutp detect first vq vq sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xoutn detect first vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
