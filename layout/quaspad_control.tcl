@@ -81,160 +81,172 @@ set device(hold_n2)         {nfet_01v8 0.42 0.15 1}
 # rows, left to right: device and its left pad, gate and right pad nets
 # (two-finger devices: outer pads, gate, middle pad)
 set rows(n1) {
-    absent_n        {vss vdd vdd_missing}
-    detect_diode    {vss detect_mid detect_mid}
-    ok_n1           {vss vdd_missing supply_ok}
-    arm_n1          {vss recovery_n arm}
-    arm_n2          {arm quench_seen_n vss}
-    seen_n          {vss quench_n quench_seen_n}
     arm_inv_n       {vss arm arm_n}
+    detect_idle     {vss arm_n done}
     rearm_nand_n2   {vss arm rearm_a}
     rearm_nand_n1   {rearm_a done_n rearm_n}
-    replica         {vss rearm replica}
-    busy_n4         {vss supply_ok busy_b}
+    arm_n2          {vss quench_seen_n arm}
+    arm_n1          {arm recovery_n vss}
     busy_n3         {busy_b recovery_n busy_a}
-    detect_n        {detect_mid replica done}
-    replica_cap     {vss replica vss}
-    busy_n2         {busy_a busy quench_n}
-    ok_n2           {vss vq_low supply_ok}
-    busy_n1         {busy_a detect quench_n}
-    busy_inv_n      {vss quench_n busy}
-    detect_idle     {vss arm_n done}
     done_inv_n      {vss done done_n}
+    busy_n1         {busy_a detect quench_n}
+    seen_n          {vss quench_n quench_seen_n}
+    busy_n2         {busy_a busy quench_n}
+    busy_inv_n      {vss quench_n busy}
     rearm_n         {vss rearm_n rearm}
+    replica         {vss rearm replica}
+    replica_cap     {vss replica vss}
+    detect_n        {detect_mid replica done}
+    busy_n4         {vss supply_ok busy_b}
+    detect_diode    {vss detect_mid detect_mid}
+    ok_n1           {vss vdd_missing supply_ok}
+    ok_n2           {supply_ok vq_low vss}
+    absent_n        {vss vdd vdd_missing}
 }
 set rows(p1) {
-    absent_p        {vq vdd vdd_missing}
-    busy_p4         {vq supply_ok quench_n}
-    rearm_p         {vq rearm_n rearm}
-    replica_pre     {vq recovery replica}
+    rearm_nand_p1   {vq done_n rearm_n}
+    detect_p        {vq arm_n done}
     arm_inv_p       {vq arm arm_n}
-    done_inv_p      {vq done done_n}
-    arm_p2          {arm_a quench_seen_n arm}
-    seen_p          {vq quench_n quench_seen_n}
-    arm_p1          {vq recovery_n arm_a}
-    busy_p3         {vq recovery_n quench_n}
-    busy_p2         {quench_n busy busy_c}
-    busy_p1         {busy_c detect vq}
-    busy_inv_p      {vq quench_n busy}
-    detect_boost    {vq done_n done}
-    detect_p        {done arm_n vq}
+    rearm_p         {vq rearm_n rearm}
     rearm_nand_p2   {vq arm rearm_n}
-    rearm_nand_p1   {rearm_n done_n vq}
+    arm_p1          {vq recovery_n arm_a}
+    arm_p2          {arm_a quench_seen_n arm}
+    busy_p3         {vq recovery_n quench_n}
+    seen_p          {vq quench_n quench_seen_n}
+    done_inv_p      {vq done done_n}
+    busy_inv_p      {vq quench_n busy}
+    busy_p2         {busy_c busy quench_n}
+    busy_p4         {quench_n supply_ok vq}
+    replica_pre     {vq recovery replica}
+    busy_p1         {vq detect busy_c}
+    detect_boost    {vq done_n done}
+    absent_p        {vq vdd vdd_missing}
 }
 set rows(n2) {
-    recovery_inv_n  {vss recovery_n recovery}
     stack {good_n1 {vq_sense vq vq_drop} good_n2 {vss vq vq_drop}}
+    recovery_inv_n  {vss recovery_n recovery}
+    recovery_set2   {vss busy recovery_a}
+    recovery_set1   {recovery_a timeout_q recovery_n}
+    recovery_hold1  {recovery_n recovery recovery_b}
+    recovery_hold2  {recovery_b supply_ok recovery_c}
+    recovery_hold3  {recovery_c done_n vss}
     recovery_hold4  {vss shift_b recovery_c}
-    recovery_hold2  {recovery_c supply_ok recovery_b}
-    recovery_hold1  {recovery_b recovery recovery_n}
     timeout_q_n     {vss shift_a timeout_q}
-    recovery_hold3  {vss done_n recovery_c}
-    recovery_set1   {recovery_n timeout_q recovery_a}
-    recovery_set2   {recovery_a busy vss}
-    shift_n2        {vss timeout_n shift_b}
     shift_n1        {vss timeout shift_a}
+    shift_n2        {vss timeout_n shift_b}
     gap 200
-    good_inv1_n     {vss vq_sense vq_good}
     good_inv2_n     {vss vq_good vq_low}
+    good_inv1_n     {vss vq_sense vq_good}
     timeout_inv_n   {vss timeout timeout_n}
     out_inv_n       {vss out out_n}
-    hold_n1         {vss out_n hold}
-    hold_n2         {hold vq_low vss}
+    hold_n2         {vss vq_low hold}
+    hold_n1         {hold out_n vss}
 }
 set rows(p2) {
     recovery_end1   {vq shift_b recovery_d}
-    recovery_inv_p  {vq recovery_n recovery}
-    shift_p2        {vq shift_a shift_b}
-    recovery_up1    {recovery_d recovery recovery_n}
-    recovery_up2    {recovery_n supply_ok recovery_d}
-    recovery_end2   {recovery_d done_n recovery_n}
     shift_p1        {vq shift_b shift_a}
+    shift_p2        {vq shift_a shift_b}
     ok_p            {vq vdd_missing supply_ok}
-    timeout_q_p     {vq shift_a timeout_q}
-    recovery_up5    {recovery_e supply_ok recovery_n}
+    recovery_up2    {recovery_d supply_ok recovery_n}
+    recovery_end2   {recovery_n done_n recovery_d}
+    recovery_up1    {recovery_d recovery recovery_n}
     recovery_up4    {recovery_n recovery recovery_e}
-    recovery_up3    {recovery_e busy vq}
+    recovery_up5    {recovery_e supply_ok recovery_n}
+    recovery_up3    {vq busy recovery_e}
+    recovery_inv_p  {vq recovery_n recovery}
+    timeout_q_p     {vq shift_a timeout_q}
     gap 590
     good_pv         {vdd vq vq_sense}
     good_pk         {vq_sense vq_good vdd}
     gap 548
     good_inv1_p     {vdd vq_sense vq_good}
-    good_inv2_p     {vdd vq_good vq_low}
     timeout_inv_p   {vdd timeout timeout_n}
-    out_inv_p       {vdd out out_n}
+    good_inv2_p     {vdd vq_good vq_low}
     hold_p1         {vdd out_n hold_a}
     hold_p2         {hold_a vq_low hold}
+    out_inv_p       {vdd out out_n}
 }
 
+# gate vias of long devices, in internal units from their centre
+set offset(replica_cap) -258
+set offset(absent_n) -350
+set offset(absent_p) 850
+set offset(good_n1) 1950
+set offset(good_n2) 1950
+set offset(good_pk) 550
+
 # channel heights, from the NMOS row to the PMOS row it faces
-set pair_height(a) 4555
-set pair_height(b) 2643
+set pair_height(a) 3351
+set pair_height(b) 2675
 
 # tracks: net, counted from the NMOS (n) or PMOS (p) side, level
 set tracks(a) {
-    rearm_n         {n 19}
-    vdd_missing     {n 19}
-    detect_mid      {n 20}
-    replica         {n 21}
-    done            {n 22}
-    rearm           {n 23}
-    done_n          {n 24}
-    supply_ok       {n 26}
-    recovery        {n 27}
+    vdd_missing     {n 2}
+    arm             {n 9}
+    quench_n        {n 9}
+    busy_a          {n 10}
+    arm_n           {n 11}
+    detect          {n 11}
+    quench_seen_n   {n 12}
+    done_n          {n 13}
+    rearm_n         {n 14}
+    recovery_n      {n 15}
+    rearm           {n 16}
+    done            {n 19}
+    detect_mid      {p 0}
     vdd             {p 0}
-    detect          {p 2}
-    vq_low          {p 4}
-    arm_a           {p 9}
-    recovery_n      {p 14}
-    arm             {p 15}
-    quench_seen_n   {p 16}
-    quench_n        {p 17}
-    arm_n           {p 18}
-    busy            {p 19}
-    busy_a          {p 21}
+    vq_low          {p 0}
+    busy_c          {p 2}
+    recovery        {p 3}
+    supply_ok       {p 4}
+    busy            {p 5}
+    replica         {p 5}
+    busy_b          {p 9}
 }
 set tracks(b) {
-    vq_low          {n 0}
-    hold            {n 2}
-    out_n           {n 4}
-    out             {n 6}
-    recovery        {n 6}
-    recovery_n      {n 7}
-    recovery_d      {n 8}
-    supply_ok       {n 9}
-    shift_b         {n 10}
-    busy            {n 11}
+    out_n           {n 0}
+    hold            {n 1}
+    recovery_c      {n 2}
+    vq_low          {n 3}
+    recovery_d      {n 6}
+    supply_ok       {n 7}
+    done_n          {n 8}
+    recovery        {n 9}
+    vq_sense        {n 10}
+    shift_b         {n 11}
     timeout_n       {n 12}
     recovery_e      {p 2}
+    busy            {p 4}
+    out             {p 4}
     timeout         {p 4}
+    vq_good         {p 6}
     vq              {p 7}
-    timeout_q       {p 8}
-    vdd_missing     {p 8}
-    vq_sense        {p 10}
-    shift_a         {p 11}
-    done_n          {p 12}
-    vq_good         {p 12}
-    recovery_c      {p 13}
+    timeout_q       {p 9}
+    shift_a         {p 10}
+    vdd_missing     {p 11}
+    recovery_n      {p 12}
 }
 
-# metal2 columns past the rows: net, kind, x as device and offset
+# metal2 columns past the rows: net, kind, x as device and offset. Pins and
+# edge columns rise from the bottom edge into channel a or b, risers join the
+# two channels, top pins come down from the top edge, and vdd and vq columns
+# bring a supply rail into a channel.
 set columns {
-    quench_n     pin   {busy_n2 -338}
-    rearm        pin   {busy_n2 -217}
-    detect       pin   {busy_n1 0}
-    busy         pin   {busy_n1 213}
-    recovery_n   riser {busy_p4 -213}
-    busy         riser {arm_p1 213}
-    supply_ok    riser {busy_p4 0}
-    done_n       riser {seen_p 208}
-    recovery     riser {busy_p4 -92}
-    vdd_missing  riser {busy_p4 -334}
-    vq_low       riser {rearm_nand_p2 -119}
-    vdd          vdd   {x 226}
-    hold         top   {hold_p2 -92}
-    timeout      top   {good_inv2_p -92}
-    vq           vq    {recovery_up5 213}
+    quench_n     pin   {seen_n 213}
+    rearm        pin   {busy_n2 213}
+    detect       pin   {busy_inv_n -92}
+    busy         pin   {busy_inv_n 92}
+    recovery_n   riser {seen_p -92}
+    busy         riser {busy_inv_p 213}
+    supply_ok    riser {busy_p4 133}
+    done_n       riser {busy_p3 213}
+    recovery     riser {busy_inv_p -180}
+    vdd_missing  riser {absent_p 1089}
+    vq_low       riser {absent_p 457}
+    vdd          vdd   {right -65}
+    hold         top   {hold_p2 92}
+    timeout      top   {good_inv1_p -92}
+    vq           vq    {recovery_inv_p 213}
     out          edge  {right -153}
 }
 
@@ -268,11 +280,11 @@ proc geometry {name} {
     set thick [string match *g5v0d10v5 $kind]
     set pmos [string match pfet* $kind]
     set hl [expr {round($l * 100)}]
-    set hw [expr {round($w / $fingers * 100)}]
+    set hw [expr {round(double($w) / $fingers * 100)}]
     set pitch [expr {2 * $hl + 58}]
     set half_x [expr {$hl + ($thick ? 163 : 143) + ($fingers - 1) * ($hl + 29)}]
     set half_y [expr {$hw + ($thick ? ($pmos ? 167 : 162) : ($pmos ? 131 : 126))}]
-    dict create kind $kind w [expr {$w / $fingers}] l $l fingers $fingers thick $thick pmos $pmos \
+    dict create kind $kind w [expr {double($w) / $fingers}] l $l fingers $fingers thick $thick pmos $pmos \
         hl $hl hw $hw pitch $pitch half_x $half_x half_y $half_y \
         pad [expr {$pmos ? 36 : 31}] gate [expr {$pmos ? 5 : 1}] \
         gate_half [expr {max($hl - 4, 29)}] stub [expr {max($hl + 12, 62) + 30}]
@@ -642,9 +654,13 @@ proc column_x {reference} {
 }
 
 # rows
+# Rows 2 and 3 sit 1.05 um apart, because the vq guard ring of row 2 must
+# keep 0.76 um from the vss guard ring of row 3 (diff/tap.20). The right
+# margin keeps the vdd well 1 um inside the edge and holds the out and vdd
+# columns.
 set rail 96
 set margin 300
-set bottom 65
+set bottom 66
 set p1 [expr {$bottom + $pair_height(a)}]
 set n2 [expr {$p1 + 210}]
 set p2 [expr {$n2 + $pair_height(b)}]
