@@ -255,6 +255,7 @@ set saved_units [lindex [units] 0]
 set saved_snap [snap]
 units internal
 snap internal
+unset -nocomplain placed sequence span base
 
 # Places a kit device with the centre of its fixed box at x y.
 proc place_device {name device x y args} {
