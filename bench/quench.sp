@@ -102,6 +102,8 @@ else
   let t_held_200ps_ns = (end_200ps - onset_200ps) * 1e9
   let t_held_500ps_ns = (end_500ps - onset_500ps) * 1e9
   print t_rest_ns t_held_0ps_ns t_held_200ps_ns t_held_500ps_ns
+  let late_photon_spare_ns = (rearm_fall_500ps - onset_500ps) * 1e9
+  print late_photon_spare_ns
 end
 
 * every held photon must still carry the latch current when its rearm ends

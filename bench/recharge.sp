@@ -18,4 +18,12 @@ let sample_time = rearm_rise + 5n
 meas tran v_after find v(anode) at=$&sample_time
 let recovery_pct = 100 * abs(v_after - v_rest) / vex_now
 print recovery_pct
+
+* reset turn-off kick: the anode against rest 5 ns after rearm rises, and its
+* deepest dip once rearm has fallen
+meas tran rearm_fall when v(xchannel.rearm)=$&rearm_level fall=1
+meas tran v_dip min v(anode) from=$&rearm_fall to=$&sample_time
+let kick_mv = (v_after - v_rest) * 1e3
+let kick_dip_mv = (v_rest - v_dip) * 1e3
+print kick_mv kick_dip_mv
 .endc

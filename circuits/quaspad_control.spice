@@ -64,7 +64,8 @@ xtimeout_q_n timeout_q shift_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 
 * recovery_n = not(timeout_q and busy or recovery and supply_ok and (done_n or timeout_q))
 * The pull-up is written as not timeout_q and (not recovery or not supply_ok or
 * not done_n), or not busy and (not recovery or not supply_ok), so the release
-* goes through two PMOS in series.
+* goes through two PMOS in series. shift_b stands for timeout_q wherever its
+* fall is timed.
 xrecovery_set1 recovery_n timeout_q recovery_a vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starts the release, into about 25 fF
 xrecovery_set2 recovery_a busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same stack
 xrecovery_hold1 recovery_n recovery recovery_b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch hold only
@@ -104,8 +105,8 @@ xreplica replica rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5 ad=0.2 a
 xreplica_cap vss replica vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=4 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ about 45 fF in inversion, sets the pulse length
 
 * replica level detector
-* The replica's NMOS has a diode under its source, so the detector trips when
-* the replica falls through about 2 V whatever vq is. A higher vq then gives a
+* The NMOS that reads the replica has a diode-connected NMOS under its source,
+* so the detector trips when the replica falls through about 2 V whatever vq is. A higher vq then gives a
 * longer swing, which offsets the stronger reset at the fast corners. The
 * pull-up is on only while armed, and done sits near 1 V until the trip, so
 * only the inverter below reads it. Its output turns on a second pull-up,

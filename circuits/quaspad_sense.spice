@@ -19,11 +19,10 @@ xblank first rearm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 a
 
 * reset charge dummy
 * Drain and source both on the anode, so it takes up the channel charge that
-* the reset drops there when it turns off. It is a little over a third of the
-* reset's width rather than half, because the fast rearm fall sends less than
-* half of the reset's charge to the anode. It sits here because this block
-* already has the inverted rearm.
-xdummy anode rearm_n anode vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ leaves under 4 mV at 5 ns over the corners
+* the reset drops there when it turns off. It sits here because this block
+* already has the inverted rearm. A half-size dummy (7 um) leaves the anode
+* about 27 mV above rest, so its width was set by simulation instead.
+xdummy anode rearm_n anode vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ within 4 mV of rest 5 ns after rearm rises, every corner
 
 * native pull-down legs
 * Every leg has the same series switch, even the ones that are always on, so
