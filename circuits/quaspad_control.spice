@@ -102,11 +102,12 @@ xarm_inv_n arm_n arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 * strength over process, supply and temperature.
 xreplica_pre replica recovery vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge between pulses
 xreplica replica rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ reset width over 20
-xreplica_cap vss replica vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=4 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ about 45 fF in inversion, sets the pulse length
+xreplica_cap vss replica vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=4 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ about 75 fF in inversion, sets the pulse length
 
 * replica level detector
 * The NMOS that reads the replica has a diode-connected NMOS under its source,
-* so the detector trips when the replica falls through about 2 V whatever vq is. A higher vq then gives a
+* so the detector trips when the replica falls through about 2.2 V whatever vq
+* is. A higher vq then gives a
 * longer swing, which offsets the stronger reset at the fast corners. The
 * pull-up is on only while armed, and done sits near 1 V until the trip, so
 * only the inverter below reads it. Its output turns on a second pull-up,
@@ -114,16 +115,16 @@ xreplica_cap vss replica vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=4 ad=1.04 
 xdetect_p done arm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ratioed against the pair below
 xdetect_boost done done_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ positive feedback
 xdetect_n done replica detect_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ wide, so the trip stays near two thresholds
-xdetect_diode detect_mid detect_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ same
+xdetect_diode detect_mid detect_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ half the width, which lifts the trip to about 2.25 V
 xdetect_idle done arm_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds done low between pulses
 xdone_inv_p done_n done vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trip near vq/2, well above done's low level
-xdone_inv_n done_n done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the NAND and the recovery release, about 30 fF
+xdone_inv_n done_n done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the NAND and the recovery release, about 35 fF
 
 * rearm driver
 * rearm = arm and done_n
 xrearm_nand_n1 rearm_n done_n rearm_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rearm rise, driver gates about 30 fF
 xrearm_nand_n2 rearm_a arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
-xrearm_nand_p1 rearm_n done_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the timed end of the pulse
+xrearm_nand_p1 rearm_n done_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ the timed end of the pulse
 xrearm_nand_p2 rearm_n arm vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off the timed end
 xrearm_p rearm rearm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ reset gate and wire, about 40 fF, in 0.1 ns
 xrearm_n rearm rearm_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16 $ fall edge
