@@ -54,7 +54,7 @@ xshift_n1 shift_a timeout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16
 xshift_n2 shift_b timeout_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
 xshift_p1 shift_a shift_b vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ cross pair
 xshift_p2 shift_b shift_a vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same
-xtimeout_q_p timeout_q shift_a vq vq sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ recovery latch inputs, about 15 fF
+xtimeout_q_p timeout_q shift_a vq vq sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ recovery set input, fast rise
 xtimeout_q_n timeout_q shift_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ same
 
 * recovery latch
@@ -64,14 +64,15 @@ xtimeout_q_n timeout_q shift_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 
 * recovery_n = not(timeout_q and busy or recovery and supply_ok and (done_n or timeout_q))
 * The pull-up is written as not timeout_q and (not recovery or not supply_ok or
 * not done_n), or not busy and (not recovery or not supply_ok), so the release
-* goes through two PMOS in series.
+* goes through two PMOS in series. shift_b stands for timeout_q wherever its
+* fall is timed.
 xrecovery_set1 recovery_n timeout_q recovery_a vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starts the release, into about 25 fF
 xrecovery_set2 recovery_a busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same stack
 xrecovery_hold1 recovery_n recovery recovery_b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch hold only
 xrecovery_hold2 recovery_b supply_ok recovery_c vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 xrecovery_hold3 recovery_c done_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 xrecovery_hold4 recovery_c shift_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-xrecovery_end1 recovery_d shift_b vq vq sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ release edge, 25 fF in 0.15 ns
+xrecovery_end1 recovery_d shift_b vq vq sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ release edge into about 25 fF
 xrecovery_end2 recovery_n done_n recovery_d vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same, smaller to keep done_n fast
 xrecovery_up1 recovery_n recovery recovery_d vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ idle hold only
 xrecovery_up2 recovery_n supply_ok recovery_d vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-on clear
@@ -88,7 +89,7 @@ xseen_p quench_seen_n quench_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1
 xseen_n quench_seen_n quench_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same
 
 * arm = recovery and quench_n confirmed high
-xarm_p1 arm_a recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ starts rearm, about 15 fF
+xarm_p1 arm_a recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ starts rearm, about 10 fF
 xarm_p2 arm quench_seen_n arm_a vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
 xarm_n1 arm recovery_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum
 xarm_n2 arm quench_seen_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum
@@ -101,11 +102,12 @@ xarm_inv_n arm_n arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 * strength over process, supply and temperature.
 xreplica_pre replica recovery vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge between pulses
 xreplica replica rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ reset width over 20
-xreplica_cap vss replica vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=4 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ about 45 fF in inversion, sets the pulse length
+xreplica_cap vss replica vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=4 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ about 75 fF in inversion, sets the pulse length
 
 * replica level detector
-* The replica's NMOS has a diode under its source, so the detector trips when
-* the replica falls through about 2 V whatever vq is. A higher vq then gives a
+* The NMOS that reads the replica has a diode-connected NMOS under its source,
+* so the detector trips when the replica falls through about 2.2 V whatever vq
+* is. A higher vq then gives a
 * longer swing, which offsets the stronger reset at the fast corners. The
 * pull-up is on only while armed, and done sits near 1 V until the trip, so
 * only the inverter below reads it. Its output turns on a second pull-up,
@@ -113,18 +115,18 @@ xreplica_cap vss replica vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=4 ad=1.04 
 xdetect_p done arm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ratioed against the pair below
 xdetect_boost done done_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ positive feedback
 xdetect_n done replica detect_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ wide, so the trip stays near two thresholds
-xdetect_diode detect_mid detect_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ same
+xdetect_diode detect_mid detect_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ half the width, which lifts the trip to about 2.25 V
 xdetect_idle done arm_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds done low between pulses
 xdone_inv_p done_n done vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trip near vq/2, well above done's low level
-xdone_inv_n done_n done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the NAND and the recovery release, about 30 fF
+xdone_inv_n done_n done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the NAND and the recovery release, about 35 fF
 
 * rearm driver
 * rearm = arm and done_n
 xrearm_nand_n1 rearm_n done_n rearm_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rearm rise, driver gates about 30 fF
 xrearm_nand_n2 rearm_a arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
-xrearm_nand_p1 rearm_n done_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the timed end of the pulse
+xrearm_nand_p1 rearm_n done_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ the timed end of the pulse
 xrearm_nand_p2 rearm_n arm vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off the timed end
-xrearm_p rearm rearm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ reset gate and wire, about 40 fF, in 0.1 ns
+xrearm_p rearm rearm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ reset, replica and blanking gates and wire, about 50 fF
 xrearm_n rearm rearm_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16 $ fall edge
 
 * hold gate, vdd side
