@@ -8,7 +8,7 @@ set ports [dict create \
     load {anode vdd vss} \
     pullup {anode quench_n vq} \
     reset {anode rearm vss} \
-    sense {anode detect rearm th0 th1 vq vdd vss} \
+    sense {anode detect th0 th1 vq vdd vss} \
     shifter {busy out vdd vss} \
     control {detect timeout out quench_n busy hold rearm vq vdd vss} \
     timer {hold timeout dt0 dt1 dt2 vdd vss}]
