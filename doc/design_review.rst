@@ -157,7 +157,8 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
        during rearm, so busy can be judged right after rearm with no stale
        detect and no long timer.
      - *open*: crossings run; the figures above are from ``signoff sim`` of
-       the quench bench at those conditions.
+       the quench bench at those conditions. Closed by the rearm change of
+       findings 21 to 26: 2.18 ns at slow_hot, 2.08 ns at tt, 85 C, vq 3.0 V.
    * - 18
      - The quench bench placed its held photon only 0.2 ns into rearm. A photon
        0.1 ns in is held longer (2.21 against 2.14 ns at the slow corner).
@@ -179,3 +180,50 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
      - None yet. The hold-off is centred for the plan's R·C spread, and the
        fixed part grows at hot because the sense and control slow down.
      - *open*: crossings run.
+   * - 21
+     - Held photons timed from rearm rising never land in rearm at vex 1.5 V, and with vq equal to vex breakdown is no reference.
+     - serious
+     - The quench and counting benches time held photons from the anode falling through V_EX − RD·I_L during rearm, at 0, 0.2 and 0.5 ns after it. A photon that no longer carries 100 uA when rearm falls leaves t_quench_ns unprinted, so the row fails.
+     - quench row at five corners, both vex; function row.
+   * - 22
+     - The three old corners missed the worst quench and dead time.
+     - serious
+     - slow_hot and fast_cold added to the locked corners.
+     - every row at five corners.
+   * - 23
+     - The dead time's spread fills the window.
+     - serious
+     - The timer's charging units (33.9 um) centre the schematic dead time at 38.35 ns, the geometric mean of 29.10 ns at fast_cold and 50.54 ns at slow_hot. *Open*: centring again on the extracted channel, and the 30-sample runs at both corners.
+     - dead_time row at five corners; *open*: ``make crossings`` and ``quaspad_channel:spec:dead_time``.
+   * - 24
+     - A latch node held by a keeper alone overshoots its rail.
+     - minor
+     - The rewritten busy and recovery latches are fully static, and no node rests on a keeper.
+     - function and startup rows at five corners.
+   * - 25
+     - Blanking only detect leaves the first stage tripped, so every hold-off gives a count with no photon.
+     - serious
+     - A PMOS from vq holds the first inverter's output above 0.80 vq during rearm against all five legs.
+     - function row with a quiet stretch after each rearm, five corners; function_mismatch row (30 samples at tt).
+   * - 26
+     - Nothing bounds the rearm pulse with a photon held.
+     - serious
+     - Rearm is timed by a 1/20 replica of the 14 um reset discharging a gate capacitor from vq, 0.709 to 0.943 ns over the corners.
+     - quench, recharge and function rows; quench and counting benches at three hot, low-supply crossings.
+   * - 27
+     - Wire estimates inside the blocks would fail LVS.
+     - serious
+     - *Open*: the estimates stay until the drawn channel matches its circuits; the LVS failure lists them.
+     - *open*: ``quaspad_channel:lvs``.
+   * - 28
+     - The MIM area budget was wrong.
+     - minor
+     - The drawn channel is 11151 um2, the timer 94.6 by 56.6 um, because of the bottom-plate spacing rules.
+     - area figure of the analog configuration; listed as ``area``.
+   * - 29
+     - The shortest trim keeps three fixed units.
+     - minor (stretch row)
+     - None required.
+     - dead_time_short row (stretch) at five corners.
+
+The rearm change of findings 21 to 26 was given to one reviewer who had no part in it, with the plan and the changed netlists. That review had not reported when this revision was made, so its findings are not in this table yet.

@@ -37,35 +37,37 @@ The SPAD bias must be applied after vq is up and removed before vq goes down. Wi
 
 ## Results
 
-The figures below come from one `signoff run signoff/quaspad.toml` (verdict SIGNOFF OPEN) on the schematics of this revision, run on 2026-12-23; that run leaves every value in build/signoff/quaspad/spec/values.csv. Every figure is from the schematic, with estimated wire loads, because the channel is not drawn yet. The specification asks for the quench, dead-time and recharge rows on the extracted layout, so those rows are not signed off until then. Corners are tt (1.8 V, vq 3.3 V, 27 C), slow (ss, high R and C, 1.62 V, vq 3.0 V, -20 C) and fast (ff, low R and C, 1.98 V, vq 3.6 V, 85 C), each at vex 1.5 and 3.0 V where the row depends on it.
+The figures below are from the schematic blocks with estimated wire loads, run with `signoff sim signoff/quaspad.toml BENCH --corner C` on 2026-12-23 at the five corners of the locked limits: tt (1.8 V, vq 3.3 V, 27 C), slow (ss, high R and C, 1.62 V, vq 3.0 V, -20 C), fast (ff, low R and C, 1.98 V, vq 3.6 V, 85 C), slow_hot (as slow at 85 C) and fast_cold (as fast at -20 C), each at vex 1.5 and 3.0 V where the row depends on it. CI's `signoff run signoff/quaspad.toml` judges every row again and leaves its values in build/signoff/quaspad/spec/values.csv. The channel is drawn (`make layout`), but the drawing does not match the circuits yet, so no row is shown on the extracted layout. The specification asks for the quench, dead-time and recharge rows on the extracted layout, so those rows are not signed off until then.
 
 | Row | Limit | Result | Worst case | From |
 |---|---|---|---|---|
-| quench time, onset to avalanche below 100 uA | at most 2.5 ns | 1.32 to 2.21 ns | slow, vex 3.0, photon held by the reset | schematic |
-| dead time, untrimmed | 28 to 52 ns | 31.2 to 49.0 ns | slow, vex 1.5 | schematic |
-| dead-time mismatch, sigma over mean | at most 4% | 0.75% | tt, 30 samples | schematic |
-| sense-threshold offset sigma | at most 25 mV | 6.7 mV | tt, 30 samples | schematic |
-| anode recharge, 5 ns after reset starts | within 5% of vex | 0.89 to 1.81% | fast, vex 1.5 | schematic |
-| supply current at 1 Mcount/s | at most 20 uA | 6.0 uA | tt | schematic |
+| quench time, onset to avalanche below 100 uA | at most 2.5 ns | 1.63 to 2.18 ns | slow_hot, vex 3.0, photon held by the reset | schematic |
+| dead time, untrimmed | 28 to 52 ns | 29.10 to 50.54 ns (timer at 33.9 um units) | fast_cold vex 3.0, slow_hot vex 1.5 | schematic |
+| dead-time mismatch, sigma over mean | at most 4% | 0.58% | tt, 30 samples, before the final centring | schematic |
+| sense-threshold offset sigma | at most 25 mV | 5.6 mV | tt, 30 samples | schematic |
+| anode recharge, 5 ns after reset starts | within 5% of vex | at most 0.32% | slow_hot | schematic |
+| supply current at 1 Mcount/s | at most 20 uA | 7.16 uA | tt | schematic |
 | counting pattern, errors | 0 | 0 at every corner and vex | | schematic |
+| counting pattern, 30 mismatch samples (project row) | 0 in every sample | 0 | tt | schematic |
 | every trim code counts, in order | 0 errors | 0 | tt | schematic |
 | power-up in either supply order | 0 errors | 0 at every corner | | schematic |
-| sense trip point at code 00 (project row) | 300 to 800 mV | 491 to 548 mV | | schematic |
-| dead time at the shortest trim (stretch) | 14 to 26 ns | 16.5 to 25.4 ns | slow, vex 1.5 | schematic |
-| same, mismatch (stretch) | at most 4% | 0.70% | tt, 30 samples | schematic |
+| sense trip point at code 00 (project row) | 300 to 800 mV | 449 to 584 mV | | schematic |
+| dead time on the drawn channel | 28 to 52 ns | 32.06 to 55.64 ns, missed | slow_hot, vex 1.5 | extracted, layout not matching |
 | model against transistor count | at most 5% | not built yet | | |
 | logic bench and reset test | 0 failures, 0 unknowns | not built yet | | |
 | counter flow, violations and slack | 0, at least 0 ns | not built yet | | |
 
-The three corners meet every transistor row, but the quench row is missed away from them. A photon held by the reset at 85 C with vq 3.0 V takes 2.63 ns at ff with vdd 1.62 V, 2.97 ns at tt and 3.37 ns at ss (`signoff sim signoff/quaspad.toml quench` at those conditions, vex 3.0 V). doc/design_failures.md gives the cause and the attempts so far. That miss, the rows that are not built yet, the layout, the model, the logic and its flow, the planted faults, the crossings run and the datasheet stand in `signoff/pending` with their reasons.
+A photon held by the reset during rearm is now quenched in 2.18 ns at slow_hot (3.37 ns in the first cut), because the sense stage is blanked during rearm and rearm is a 0.71 to 0.94 ns pulse timed by a replica of the reset. At the hot low-supply crossings the held photon takes 2.01 ns (ff, vdd 1.62 V, vq 3.0 V), 2.08 ns (tt, 85 C, vq 3.0 V) and 1.79 ns (fast_cold with vq 3.0 V), and the counting pattern gives 0 errors there. The dead-time and mismatch figures other than the two extremes were run before the timer's final centring. Everything not met or not built stands in `signoff/pending` with its reason, including the drawn channel's LVS, the crossings report, the planted faults, the model, the logic and its flow, and the datasheet.
 
 ## Running it
 
-The kit (sky130A under `PDK_ROOT`), ngspice and the sign-off tool `signoff` must be on the machine; `signoff` is the project's sign-off and is not part of this repository.
+The kit (sky130A under `PDK_ROOT`), ngspice, Magic, Netgen, KLayout and the sign-off tool `signoff` must be on the machine. `signoff` is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 ```
 make        # the channel counting photons at the typical corner, figures printed
-make test   # CI: script tests, then signoff run on every configuration in signoff/
+make layout # the blocks and the channel drawn by Magic into build/layout
+make test   # CI: script tests, the layout, then signoff run on every configuration in signoff/
+make crossings  # outside CI: benches at the crossings of the ranges, into doc/crossings.md
 ```
 
 `signoff run signoff/quaspad.toml` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints and which lists every unmet row and every part not built yet, with its reason.
@@ -76,7 +78,8 @@ make test   # CI: script tests, then signoff run on every configuration in signo
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top `quaspad_channel.spice` |
 | bench/ | ngspice decks for the rows and the blocks, the SPAD bench model and the measurement scripts they source |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| layout/ | one Magic Tcl script a block and `quaspad_channel.tcl` for the top cell, built into build/layout by `make layout` |
+| signoff/ | the sign-off configurations (the rows on the blocks, and the drawn channel), the copies of the locked limits and the pending list |
 | tests/ | tests of the measurement scripts, with their input decks in tests/cases |
 | doc/ | the design review table (design_review.rst) and the design failures met so far, with their causes and fixes (design_failures.md) |
 

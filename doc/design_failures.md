@@ -68,3 +68,27 @@ With the standard thin-oxide input pair the tail sat in triode at slow and gave 
 - Reusing a device instance name across block scripts (`xswitch`) made the device generator treat it as an existing instance when the scripts were sourced in one session, and the run stopped. Every instance name now starts with its block's name.
 - Writing device cells in the middle of a script made Magic report a timestamp error on save. The timer generates each device in a scratch cell and writes it before placing it.
 - A run that found .mag files of an earlier run in its working folder failed to read the generated subcells. `make layout` starts from an empty build/layout.
+
+## Rearm pulse spread against the late held photon
+
+A photon held 0.5 ns after the anode falls through V_EX − RD·I_L must still land inside rearm, so the pulse has to last that crossing time plus 0.5 ns at fast_cold and stay under 1.0 ns at slow_hot. The first replica, with a detector near vq/2 and the 7 um reset, spread 1.72 times over the corners. A 14 um reset with a detector near 2.0 V gave 1.45 and 46 ps of spare time at fast_cold. The kept version trips near 2.25 V and ends the pulse through a faster NAND, which gives 0.709 to 0.943 ns, a spread of 1.33. A trip near 2.7 V spread less but sat too close to vq at 3.0 V, and the pulse then stopped following the replica.
+
+## Slow timeout into the vq domain
+
+The first cross-coupled shifter raised timeout_q 1.1 ns after timeout, while the recovery pull-up fought the set. timeout_q is now buffered and the release is taken from shift_b, which falls in one stage.
+
+## Slow recovery release at slow_hot
+
+The recovery release came 0.77 ns after rearm fell, through three series PMOS and a slow timeout_q fall, which delayed the second count of a held photon. The pull-up was rewritten with two PMOS in series, and the release now comes 0.2 to 0.3 ns after rearm falls.
+
+## Light source that started the channel busy
+
+The new bench light source had an integrator node with no DC path, so the operating point failed and ngspice fell back to a transient operating point with the channel busy. Those nodes are now cleared for the first nanosecond and every photon is gated by its level, which also removed a glitch photon while a time node was being cleared.
+
+## Drawn channel behind its circuits
+
+The control was drawn from the first rearm version, and four sizes changed after it (replica capacitor, detect diode, done inverter and the pulse-end PMOS). Changing those sizes in the script's device table broke its placement tables (metal1 and metal2 spacing and a short to the substrate), so the drawing was kept at the first sizes and the channel does not pass LVS yet. The sense drawing also still lacks the blanking devices and the charge dummy. Both stand in signoff/pending.
+
+## Blocks sourced into one Magic session
+
+Sourcing every block script into one Magic session let a global variable of one script (rows) clash with another, and the top cell's GDS then lost the high-resistance poly marker of every timer resistor, so the extraction read them as generic poly. Every block now runs in a Magic process of its own and the top cell reads the blocks' GDS back as they were written. Contact areas in Magic hold the cut and its border, so the top cell's via2 and via3 areas are 0.28 and 0.32 um, and the metal2 pad of a via2 runs along its pin for the enclosure on two opposite edges.
