@@ -49,7 +49,7 @@ The figures below are from the schematic blocks with estimated wire loads, run w
 | supply current at 1 Mcount/s | at most 20 uA | 7.16 uA | tt | schematic |
 | counting pattern, errors | 0 | 0 at every corner and vex | | schematic |
 | counting pattern, 30 mismatch samples (project row) | 0 in every sample | 0 | tt | schematic |
-| every trim code counts, in order | 0 errors | 0 | tt | schematic |
+| every trim code counts, in order | 0 errors | 1, missed: th code +1 out of order | tt | schematic |
 | power-up in either supply order | 0 errors | 0 at every corner | | schematic |
 | sense trip point at code 00 (project row) | 300 to 800 mV | 449 to 584 mV | | schematic |
 | dead time on the drawn channel | 28 to 52 ns | 32.06 to 55.64 ns, missed | slow_hot, vex 1.5 | extracted, layout not matching |
