@@ -226,4 +226,4 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
      - None required.
      - dead_time_short row (stretch) at five corners.
 
-The rearm change of findings 21 to 26 was given to one reviewer who had no part in it, with the plan and the changed netlists. That review had not reported when this revision was made, so its findings are not in this table yet.
+The rearm change of findings 21 to 26 was given to one reviewer who had no part in it, with the plan and the changed netlists. It reported after the last CI run of this revision, with no serious fault and five minor ones, which stay open here: the channel rig does not start the latches clear, and one mismatch sample at slow_hot started on the busy latch's balance point (fix: .ic on quench_n and recovery_n in bench/channel_rig.sp); the late held photon lands only 41 ps before rearm ends at fast_cold with vq 3.0 V and vex 1.5 V (fix: lengthen the short end of the pulse by about 0.1 ns and hold the spare time in a row); the release margin and rearm width are printed but gate no row; and some comments and plan figures are stale. Its checks that found the change sound are the quench, counting, power-up, recharge and dead-time runs at five corners, with 30 samples of the dead time at each.
