@@ -1,6 +1,6 @@
 # quaspad_sense: threshold sense stage, drawn in internal units (5 nm)
 
-# device sizes in um, as in the circuit file
+# device sizes in um, as in the circuit file (blank_w is one finger)
 set clamp_w 2
 set clamp_l 0.9
 set load_w 0.42
@@ -17,6 +17,15 @@ set outp_w 3
 set outp_l 0.5
 set outn_w 1.5
 set outn_l 0.5
+set blank_w 4
+set blank_fingers 2
+set blank_l 0.5
+set blank_inv_p_w 4
+set blank_inv_p_l 0.5
+set blank_inv_n_w 2
+set blank_inv_n_l 0.5
+set dummy_w 5
+set dummy_l 0.5
 
 load quaspad_sense -force
 set saved_units [lindex [units] 0]
@@ -80,19 +89,34 @@ set tpW [half $th0p_w]
 set tpL [half $th0p_l]
 set tnW [half $th0n_w]
 set tnL [half $th0n_l]
+set bW [half $blank_w]
+set bL [half $blank_l]
+set ipW [half $blank_inv_p_w]
+set ipL [half $blank_inv_p_l]
+set inW [half $blank_inv_n_w]
+set inL [half $blank_inv_n_l]
+set dW [half $dummy_w]
+set dL [half $dummy_l]
 
-# columns: clamp, legs 0 1 3 4 2, output, room for rearm blanking, th0
+# columns: dummy with the blanking inverter's NMOS above it, clamp, blanking
+# PMOS pair, legs 0 1 3 4 2, output, th0
+# The dummy sits where the anode strip enters, and the blanking inverter and
+# PMOS stay beside it, so rearm_n never meets the input or first wiring. The
+# PMOS pair's well keeps 1 um from the NMOS on either side.
+set dummy_x [expr {$dL + 240}]
+set clamp_x [expr {$dummy_x + $dL + $cL + 500}]
+set vdd_x [expr {$dummy_x + $dL + 220}]
+set blank_inv_p_x [expr {$dummy_x + $dL + $ipL + 621}]
+set blank_half [expr {2 * $bL + 192}]
+set blank_x [expr {$blank_inv_p_x + $ipL + 163 + $blank_half}]
 set pitch [expr {2 * max($cL, $nL, $sL) + 440}]
-set clamp_x [expr {$cL + 240}]
 set legs {0 1 3 4 2}
 foreach leg $legs position {0 1 2 3 4} {
-    set leg_x($leg) [expr {$clamp_x + ($position + 1) * $pitch}]
+    set leg_x($leg) [expr {$blank_x + $blank_half + 295 + $nL + 163 + $position * $pitch}]
 }
 set out_x [expr {$leg_x(2) + $pitch / 2 + $pL + 258}]
-# Room for two merged vq wells and an NMOS beside the output stage, and then
-# the thin th0 inverter 0.825 um clear of any thick diffusion.
-set spare 1300
-set th0_x [expr {$out_x + $oL + 192 + $spare + 205 + $tpL + 196}]
+# The thin th0 inverter sits 0.825 um clear of any thick diffusion.
+set th0_x [expr {$out_x + $oL + 192 + 205 + $tpL + 196}]
 set width [expr {$th0_x + $tpL + 396}]
 
 # rows: clamp and switches on the vss rail, natives and the output NMOS above,
@@ -116,6 +140,13 @@ set vq_bottom [expr {max($outp_y + $pW, $load_y + $lW) + 36 + 108}]
 set vdd_bottom [expr {$vq_bottom + $rail + 40}]
 set height [expr {$vdd_bottom + $rail}]
 
+# The dummy shares its bottom with the switches and the blanking NMOS abuts it,
+# so their guard rings merge. The blanking PMOS pair hangs from the vq rail.
+set dummy_y [expr {$switch_y - $sW + $dW}]
+set blank_inv_n_y [expr {$dummy_y + $dW + $inW + 324}]
+set blank_inv_p_y [expr {$vq_bottom - $ipW - 144}]
+set blank_y [expr {$vq_bottom - $bW - 144}]
+
 # devices
 place_device sense_clamp sky130_fd_pr__nfet_05v0_nvt $clamp_x $clamp_y \
     w $clamp_w l $clamp_l nf 1 guard 1 topc 1 botc 0 viagb 100
@@ -126,6 +157,14 @@ foreach leg $legs {
         w $switch_w l $switch_l nf 1 guard 1 topc 1 botc 0 viagb 100
 }
 set load_x $leg_x(1)
+place_device sense_dummy sky130_fd_pr__nfet_g5v0d10v5 $dummy_x $dummy_y \
+    w $dummy_w l $dummy_l nf 1 guard 1 topc 1 botc 0 viagb 100
+place_device sense_blank_inv_n sky130_fd_pr__nfet_g5v0d10v5 $dummy_x $blank_inv_n_y \
+    w $blank_inv_n_w l $blank_inv_n_l nf 1 guard 1 topc 1 botc 0 viagb 100
+place_device sense_blank_inv_p sky130_fd_pr__pfet_g5v0d10v5 $blank_inv_p_x $blank_inv_p_y \
+    w $blank_inv_p_w l $blank_inv_p_l nf 1 guard 1 topc 0 botc 1 viagt 100
+place_device sense_blank sky130_fd_pr__pfet_g5v0d10v5 $blank_x $blank_y \
+    w $blank_w l $blank_l nf $blank_fingers guard 1 topc 0 botc 1 viagt 100
 place_device sense_load sky130_fd_pr__pfet_g5v0d10v5 $load_x $load_y \
     w $load_w l $load_l nf 1 guard 1 topc 0 botc 1 viagt 100
 place_device sense_outn sky130_fd_pr__nfet_g5v0d10v5 $out_x $outn_y \
@@ -173,22 +212,81 @@ foreach leg $legs {
 }
 
 # First runs 0.5 um above the input bus to keep their coupling small.
-paint_box metal2 [expr {$leg_x(0) - $nL - 74}] $first_bottom [expr {$out_x + 32}] [expr {$first_bottom + 64}]
+paint_box metal2 [expr {$blank_x + $blank_half - 30}] $first_bottom [expr {$out_x + 32}] [expr {$first_bottom + 64}]
 paint_box metal1 [expr {$clamp_x + $cL + 6}] $input_bottom [expr {$leg_x(2) + [gate_half $native_l]}] [expr {$input_bottom + 46}]
 
 # switch gates: 0 and 1 with the clamp on vdd, 3 and 4 on th1, 2 on th0_n
 set gate_top [expr {$gate_bottom + 46}]
-paint_box metal1 [expr {$clamp_x - [gate_half $clamp_l]}] $gate_bottom [expr {$leg_x(1) + [gate_half $switch_l]}] $gate_top
+paint_box metal1 [expr {$vdd_x - 4}] $gate_bottom [expr {$leg_x(1) + [gate_half $switch_l]}] $gate_top
 paint_box metal1 [expr {$leg_x(3) - [gate_half $switch_l]}] $gate_bottom [expr {$leg_x(4) + [gate_half $switch_l]}] $gate_top
 
-# vdd down from the top rail, th1 up from the bottom edge
-set x [expr {$clamp_x - [gate_half $clamp_l]}]
+# vdd down from the top rail beside the clamp, th1 up from the bottom edge
+set x [expr {$vdd_x - 2}]
 paint_box metal1 $x $gate_bottom [expr {$x + 64}] [expr {$gate_bottom + 58}]
 paint_box via1 [expr {$x + 6}] $gate_bottom [expr {$x + 58}] [expr {$gate_bottom + 52}]
 paint_box metal2 [expr {$x + 2}] [expr {$gate_bottom - 6}] [expr {$x + 62}] $height
 paint_box via1 [expr {$x + 6}] [expr {$vdd_bottom + 22}] [expr {$x + 58}] [expr {$vdd_bottom + 74}]
 via_up [expr {$leg_x(3) - 26}] $gate_bottom
 paint_box metal2 [expr {$leg_x(3) - 30}] 0 [expr {$leg_x(3) + 30}] [expr {$gate_bottom + 58}]
+
+# dummy: both pads down to the anode strip
+set x $dummy_x
+foreach side {-1 1} {
+    set pad [expr {$x + $side * ($dL + 29)}]
+    paint_box metal1 [expr {$pad - 26}] [expr {$anode_bottom - 10}] [expr {$pad + 26}] [expr {$anode_top + 10}]
+    paint_box via1 [expr {$pad - 26}] [expr {$anode_bottom + 4}] [expr {$pad + 26}] [expr {$anode_top - 4}]
+}
+
+# The blanking NMOS source reaches vss through its guard bar and a strip down
+# the left edge, which crosses under the anode pin and nothing else.
+set nmos_pad_bottom [expr {$blank_inv_n_y - 31 - $inW}]
+set guard_bottom [expr {$blank_inv_n_y - $inW - 185}]
+paint_box metal1 [expr {$x - $inL - 52}] $guard_bottom [expr {$x - $inL - 6}] $nmos_pad_bottom
+paint_box metal1 0 $guard_bottom $x [expr {$guard_bottom + 46}]
+paint_box metal1 0 0 46 [expr {$guard_bottom + 46}]
+
+# rearm_n from the blanking NMOS drain down to the dummy gate
+set dummy_gate [expr {$dummy_y - 31 + $dW + 32}]
+via_up [expr {$x - 26}] $dummy_gate
+via_up [expr {$x + $inL + 3}] [expr {$nmos_pad_bottom + 8}]
+paint_box metal2 [expr {$x - 30}] [expr {$dummy_gate - 6}] [expr {$x + $inL + 59}] [expr {$dummy_gate + 58}]
+paint_box metal2 [expr {$x + $inL - 1}] [expr {$dummy_gate - 6}] [expr {$x + $inL + 59}] [expr {$nmos_pad_bottom + 66}]
+
+# rearm from the top edge to both blanking gates
+set nmos_gate [expr {$nmos_pad_bottom + 2 * $inW + 32}]
+set pmos_gate [expr {$blank_inv_p_y - $ipW - 51}]
+set pmos_pad_bottom [expr {$blank_inv_p_y + 36 - $ipW}]
+set rearm_x [expr {$blank_inv_p_x - $ipL - 126}]
+via_up [expr {$x - 26}] $nmos_gate
+paint_box metal2 [expr {$x - 30}] [expr {$nmos_gate - 6}] [expr {$x + 30}] $height
+paint_box metal1 [expr {$x - 46}] $nmos_gate [expr {$rearm_x + 46}] [expr {$nmos_gate + 46}]
+paint_box metal1 $rearm_x $pmos_gate [expr {$rearm_x + 46}] [expr {$nmos_gate + 46}]
+paint_box metal1 $rearm_x $pmos_gate [expr {$blank_inv_p_x + 46}] [expr {$pmos_gate + 46}]
+
+# rearm_n along the bottom of the PMOS pair, under their gate contacts
+set lane [expr {$pmos_gate - 96}]
+set gates [expr {$blank_y - $bW - 51}]
+set finger [expr {$bL + 29}]
+paint_box metal1 [expr {$dummy_x + $inL + 6}] $lane [expr {$blank_x - $finger}] [expr {$lane + 46}]
+paint_box metal1 [expr {$blank_x - $finger - 46}] $lane [expr {$blank_x - $finger}] [expr {$gates + 46}]
+paint_box metal1 [expr {$blank_x - $finger - 46}] $gates [expr {$blank_x + $finger + 46}] [expr {$gates + 46}]
+
+# blanking inverter PMOS: source up to vq, drain down to the rearm_n lane
+set x $blank_inv_p_x
+paint_box metal1 [expr {$x - $ipL - 52}] [expr {$pmos_pad_bottom + 2 * $ipW}] [expr {$x - $ipL - 6}] $vq_bottom
+paint_box metal1 [expr {$x + $ipL + 6}] $pmos_pad_bottom [expr {$x + $ipL + 76}] [expr {$pmos_pad_bottom + 60}]
+paint_box metal1 [expr {$x + $ipL + 30}] $lane [expr {$x + $ipL + 76}] [expr {$pmos_pad_bottom + 60}]
+
+# blanking PMOS: outer sources to vq, shared drain out sideways to the first bus
+set x $blank_x
+set source_top [expr {$blank_y + 36 + $bW}]
+foreach side {-1 1} {
+    set pad [expr {$x + $side * (2 * $bL + 58)}]
+    paint_box metal1 [expr {$pad - 23}] $source_top [expr {$pad + 23}] $vq_bottom
+}
+via_up [expr {$x - 26}] $blank_y
+paint_box metal2 [expr {$x - 30}] [expr {$blank_y - 6}] [expr {$x + $blank_half + 30}] [expr {$blank_y + 58}]
+paint_box metal2 [expr {$x + $blank_half - 30}] $first_bottom [expr {$x + $blank_half + 30}] [expr {$blank_y + 58}]
 
 # load PMOS: gate down to the input bus, drain down to the first bus
 set x $load_x
@@ -260,6 +358,9 @@ label anode c metal2
 port make
 box $detect_x0 [expr {$height - $rail}] $detect_x1 $height
 label detect c metal2
+port make
+box [expr {$dummy_x - 30}] [expr {$height - $rail}] [expr {$dummy_x + 30}] $height
+label rearm c metal2
 port make
 box [expr {$th0_x - 32}] $pin_bottom $width [expr {$pin_bottom + 64}]
 label th0 c metal2
