@@ -21,12 +21,4 @@ xcontrol detect timeout out quench_n busy hold rearm vq vdd vss quaspad_control
 xtimer hold timeout dt0 dt1 dt2 vdd vss quaspad_timer
 xshifter busy out vdd vss quaspad_shifter
 
-* estimated wire loads between the blocks, dropped once the channel is drawn
-cwire_anode anode vss 8f
-cwire_quench quench_n vss 4f
-cwire_rearm rearm vss 4f
-cwire_detect detect vss 3f
-cwire_busy busy vss 3f
-cwire_hold hold vss 3f
-cwire_timeout timeout vss 3f
 .ends quaspad_channel

@@ -41,7 +41,6 @@ xbusy_p3 quench_n recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.1
 xbusy_p4 quench_n supply_ok vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-on clear only
 xbusy_inv_p busy quench_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ shifter input and feedback
 xbusy_inv_n busy quench_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ same
-cbusy busy vss 2f $ estimated wire load
 
 * timeout into the vq domain
 * timeout swings only to vdd, so a cross-coupled shifter gives the recovery

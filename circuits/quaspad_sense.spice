@@ -53,7 +53,4 @@ xth0n th0_n th0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xoutp detect first vq vq sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xoutn detect first vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* estimated wire loads
-cwire_input input vss 1f
-cwire_first first vss 1f
 .ends quaspad_sense

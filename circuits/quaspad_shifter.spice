@@ -11,6 +11,4 @@ xinputn busy_n busy vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as
 xoutp out busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutn out busy_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* estimated wire load
-cwire_busy_n busy_n vss 1f
 .ends quaspad_shifter

@@ -76,10 +76,6 @@ xdt2_p dt2_b dt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 p
 * 60 Ohm on at slow, so 2.3 pF (code 3) is below 1% within 1.5 ns
 xdischarge ramp hold_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8
 
-* estimated wire loads
-cwire_ramp ramp vss 15f
-cwire_tap tap vss 3f
-
 * tail bias, on only during hold
 * 135 kOhm, 7 uA at tt, settled well before the shortest trip
 xbias_switch bias_top hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,7 +8,7 @@ set ports [dict create \
     load {anode vdd vss} \
     pullup {anode quench_n vq} \
     reset {anode rearm vss} \
-    sense {anode detect th0 th1 vq vdd vss} \
+    sense {anode detect rearm th0 th1 vq vdd vss} \
     shifter {busy out vdd vss} \
     control {detect timeout out quench_n busy hold rearm vq vdd vss} \
     timer {hold timeout dt0 dt1 dt2 vdd vss}]
@@ -219,8 +219,13 @@ proc join_pins {net lower_block lower_riser upper_block upper_riser track_y} {
 set track_y [expr {$row_top + 1.0}]
 foreach {net block riser} {quench_n pullup metal3 rearm reset metal2 detect sense metal2 busy shifter metal3 out shifter metal3} {
     join_pins $net $block $riser control metal2 $track_y
+    set track_of($net) $track_y
     set track_y [expr {$track_y + $track_pitch}]
 }
+
+# The sense's blanking input taps the rearm track between the reset and the control.
+set x [to_track sense rearm $track_of(rearm) metal2]
+horizontal metal4 $track_of(rearm) [pin_x reset rearm] $x
 set track_y [expr {[top_of control] + 1.0}]
 foreach net $upper_tracks {
     join_pins $net control metal2 timer metal2 $track_y
