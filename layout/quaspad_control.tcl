@@ -57,17 +57,17 @@ set device(arm_inv_p)       {pfet_g5v0d10v5 1 0.5 1}
 set device(arm_inv_n)       {nfet_g5v0d10v5 1 0.5 1}
 set device(replica_pre)     {pfet_g5v0d10v5 1 0.5 1}
 set device(replica)         {nfet_g5v0d10v5 0.7 0.5 1}
-set device(replica_cap)     {nfet_g5v0d10v5 3.6 4 1}
+set device(replica_cap)     {nfet_g5v0d10v5 6.5 4 1}
 set device(detect_p)        {pfet_g5v0d10v5 2 0.5 1}
 set device(detect_boost)    {pfet_g5v0d10v5 2 0.5 1}
 set device(detect_n)        {nfet_g5v0d10v5 16 0.5 2}
-set device(detect_diode)    {nfet_g5v0d10v5 16 0.5 2}
+set device(detect_diode)    {nfet_g5v0d10v5 8 0.5 2}
 set device(detect_idle)     {nfet_g5v0d10v5 0.42 0.5 1}
 set device(done_inv_p)      {pfet_g5v0d10v5 4 0.5 1}
-set device(done_inv_n)      {nfet_g5v0d10v5 3 0.5 1}
+set device(done_inv_n)      {nfet_g5v0d10v5 4 0.5 1}
 set device(rearm_nand_n1)   {nfet_g5v0d10v5 4 0.5 1}
 set device(rearm_nand_n2)   {nfet_g5v0d10v5 4 0.5 1}
-set device(rearm_nand_p1)   {pfet_g5v0d10v5 8 0.5 1}
+set device(rearm_nand_p1)   {pfet_g5v0d10v5 12 0.5 2}
 set device(rearm_nand_p2)   {pfet_g5v0d10v5 2 0.5 1}
 set device(rearm_p)         {pfet_g5v0d10v5 12 0.5 2}
 set device(rearm_n)         {nfet_g5v0d10v5 6 0.5 2}
@@ -174,6 +174,11 @@ set offset(absent_p) 850
 set offset(good_n1) 1950
 set offset(good_n2) 1950
 set offset(good_pk) 550
+
+# The replica capacitor reaches above the lower tracks of channel a. Its
+# source and drain stay on locali and join its guard ring there, so that
+# those metal1 tracks can cross it.
+set local_pads {replica_cap}
 
 # channel heights, from the NMOS row to the PMOS row it faces
 set pair_height(a) 3351
@@ -325,6 +330,9 @@ proc add_device {name row xc yc dir nets role {left_shared 0}} {
         lappend rings [expr {$dir > 0 ? "gbc" : "gtc"}] 0 $guard 0
     } else {
         lappend rings $guard 100
+    }
+    if {$name in $::local_pads} {
+        lappend rings viasrc 0 viadrn 0
     }
     place_device control_$name sky130_fd_pr__[dict get $g kind] $xc $yc \
         w [format %g [dict get $g w]] l [dict get $g l] nf [dict get $g fingers] \
@@ -518,9 +526,17 @@ proc pad_x {name} {
 }
 
 proc rail_pad {name x} {
-    global placed
+    global placed local_pads
     set g $placed($name)
     dict with g {}
+    if {$name in $local_pads} {
+        if {$dir > 0} {
+            paint_box locali [expr {$x - 17}] [expr {$yc - $half_y}] [expr {$x + 17}] [expr {$yc - $hw - $pad + 10}]
+        } else {
+            paint_box locali [expr {$x - 17}] [expr {$yc + $hw + $pad - 10}] [expr {$x + 17}] [expr {$yc + $half_y}]
+        }
+        return
+    }
     if {$dir > 0} {
         paint_box metal1 [expr {$x - 23}] [expr {$yc - $half_y}] [expr {$x + 23}] [expr {$yc - $hw - $pad + 10}]
     } else {
@@ -661,11 +677,16 @@ proc column_x {reference} {
 # columns.
 set rail 96
 set margin 300
+
+# Row p1 starts 0.79 um left of the others, because its first device
+# (rearm_nand_p1, two fingers) is that much wider than the one below it, and
+# the rest of the row must stay over the columns of row n1.
+set p1_start [expr {$margin - 158}]
 set bottom 66
 set p1 [expr {$bottom + $pair_height(a)}]
 set n2 [expr {$p1 + 210}]
 set p2 [expr {$n2 + $pair_height(b)}]
-set end [expr {max([place_row n1 $margin $bottom 1], [place_row p1 $margin $p1 -1], \
+set end [expr {max([place_row n1 $margin $bottom 1], [place_row p1 $p1_start $p1 -1], \
     [place_row n2 $margin $n2 1], [place_row p2 $margin $p2 -1])}]
 set width [expr {$end + 253}]
 set vdd_bottom [expr {$p2 + 76}]
