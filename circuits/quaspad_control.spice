@@ -101,7 +101,7 @@ xarm_inv_n arm_n arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 * strength over process, supply and temperature.
 xreplica_pre replica recovery vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge between pulses
 xreplica replica rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ reset width over 20
-xreplica_cap vss replica vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=4 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ about 75 fF in inversion, sets the pulse length
+xreplica_cap vss replica vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 23 fF; on the drawn channel the detector and driver set most of the pulse
 
 * replica level detector
 * The NMOS that reads the replica has a diode-connected NMOS under its source,
@@ -116,8 +116,8 @@ xdetect_boost done done_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 a
 xdetect_n done replica detect_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ wide, so the trip stays near two thresholds
 xdetect_diode detect_mid detect_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ half the width, which lifts the trip to about 2.25 V
 xdetect_idle done arm_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds done low between pulses
-xdone_inv_p done_n done vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trip near vq/2, well above done's low level
-xdone_inv_n done_n done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the NAND and the recovery release, about 35 fF
+xdone_inv_p done_n done vq vq sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ trip near vq/2, well above done's low level
+xdone_inv_n done_n done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the NAND and the recovery release, about 50 fF with wire
 
 * rearm driver
 * rearm = arm and done_n
@@ -126,7 +126,7 @@ xrearm_nand_n2 rearm_a arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.1
 xrearm_nand_p1 rearm_n done_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ the timed end of the pulse
 xrearm_nand_p2 rearm_n arm vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off the timed end
 xrearm_p rearm rearm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ reset, replica and blanking gates and wire, about 50 fF
-xrearm_n rearm rearm_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16 $ fall edge
+xrearm_n rearm rearm_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ fall edge, the timed end of the pulse
 
 * hold gate, vdd side
 * hold = out and not vq_low
@@ -134,6 +134,6 @@ xout_inv_p out_n out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xout_inv_n out_n out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
 xhold_p1 hold_a out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.04 ps=4.04 $ 10 fF timer input
 xhold_p2 hold vq_low hold_a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.04 ps=4.04 $ same
-xhold_n1 hold out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xhold_n1 hold out_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ clears the timer while rearm runs, about 26 fF with wire
 xhold_n2 hold vq_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 .ends

@@ -2,17 +2,16 @@
 .subckt quaspad_sense anode detect rearm th0 th1 vq vdd vss
 
 * input clamp
-* native with its gate at vdd, input holds near 1.2 to 1.6 V while the anode is at vq
-xclamp anode vdd input vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* native with its gate at vdd, input holds near 1.75 to 2.1 V over the corners while the anode is at vq
+xclamp anode vdd input vss sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the input keeps up with the anode once rearm ends
 
 * first inverter pull-up
 * weak: sets the trip point against three legs, 11 to 23 uA while the input is clamped
 xload first input vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * blanking during rearm
-* The PMOS holds first high against all five legs with the input clamped
-* (first above 0.74 vq at every corner), so detect is low during rearm and the
-* stage is already idle when rearm ends.
+* The PMOS holds first high against all five legs with the input clamped, so
+* detect is low during rearm and the stage is already idle when rearm ends.
 xblank_inv_p rearm_n rearm vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ blanking and dummy gates, about 25 fF
 xblank_inv_n rearm_n rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
 xblank first rearm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ two fingers share the drain on first

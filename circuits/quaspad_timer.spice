@@ -9,14 +9,14 @@
 xhold_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 
-* charging segment, two units of 33.9 um, 33 kOhm
-* The unit length centres the schematic dead time between its limits, about
+* charging segment, two units of 29.7 um, about 29 kOhm
+* The unit length centres the extracted dead time between its limits, about
 * 1 ns per um at the geometric mean of slow_hot and fast_cold. The layout
 * script draws the same length (charge_length).
 * 200 Ohm on at tt and 250 Ohm at slow, under 1% of the segment
 xcharge_switch charge_top hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=10 ad=2.9 as=3.48 pd=25.8 ps=30.96
-xcharge1 charge_top charge_mid vss sky130_fd_pr__res_high_po_0p69 l=33.9
-xcharge2 charge_mid ramp vss sky130_fd_pr__res_high_po_0p69 l=33.9
+xcharge1 charge_top charge_mid vss sky130_fd_pr__res_high_po_0p69 l=29.7
+xcharge2 charge_mid ramp vss sky130_fd_pr__res_high_po_0p69 l=29.7
 
 * tap string, six units over six, k = 1/2
 * Unit of 16.6 kOhm at tt, 24 um2 each, so the segment matches to 0.33%. The

@@ -3,7 +3,7 @@
 namespace eval timer {
 
 # charging unit length in um, which the circuit file repeats
-variable charge_length 33.9
+variable charge_length 29.7
 
 variable parking 0
 variable written
