@@ -1,7 +1,7 @@
 # quaspad_sense: threshold sense stage, drawn in internal units (5 nm)
 
 # device sizes in um, as in the circuit file (blank_w is one finger)
-set clamp_w 2
+set clamp_w 4
 set clamp_l 0.9
 set load_w 0.42
 set load_l 0.5
@@ -233,8 +233,17 @@ paint_box metal2 [expr {$leg_x(3) - 30}] 0 [expr {$leg_x(3) + 30}] [expr {$gate_
 set x $dummy_x
 foreach side {-1 1} {
     set pad [expr {$x + $side * ($dL + 29)}]
-    paint_box metal1 [expr {$pad - 26}] [expr {$anode_bottom - 10}] [expr {$pad + 26}] [expr {$anode_top + 10}]
-    paint_box via1 [expr {$pad - 26}] [expr {$anode_bottom + 4}] [expr {$pad + 26}] [expr {$anode_top - 4}]
+    set pad_bottom [expr {$dummy_y - 31 - $dW}]
+    if {$pad_bottom + 60 < $anode_bottom} {
+        paint_box metal1 [expr {$pad - 26}] [expr {$anode_bottom - 10}] [expr {$pad + 26}] [expr {$anode_top + 10}]
+        paint_box via1 [expr {$pad - 26}] [expr {$anode_bottom + 4}] [expr {$pad + 26}] [expr {$anode_top - 4}]
+    } else {
+        # The pads start above the strip, which would bring metal1 onto the
+        # guard bar below them, so metal2 rises from the strip to a via on the pad.
+        paint_box metal2 [expr {$pad - 30}] $anode_bottom [expr {$pad + 30}] [expr {$pad_bottom + 118}]
+        paint_box metal1 [expr {$pad - 26}] [expr {$pad_bottom + 44}] [expr {$pad + 26}] [expr {$pad_bottom + 128}]
+        paint_box via1 [expr {$pad - 26}] [expr {$pad_bottom + 60}] [expr {$pad + 26}] [expr {$pad_bottom + 112}]
+    }
 }
 
 # The blanking NMOS source reaches vss through its guard bar and a strip down

@@ -22,8 +22,13 @@ proc paint_box {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# The input PMOS is 3 um wide, so its gate drive of only vdd still pulls
+# busy_n up quickly; the block grows 2 um in height for it.
+set input_w 3
+set input_hw [expr {round($input_w * 100)}]
+set input_y [expr {693 + $input_hw + 167}]
 set width 1850
-set height 1322
+set height [expr {$input_y + $input_hw + 167 + 95}]
 set thick 508
 set thin 1430
 set signal 556
@@ -31,8 +36,8 @@ set signal 556
 # thick input inverter
 place_device shifter_inputn sky130_fd_pr__nfet_g5v0d10v5 $thick 271 \
     w 0.42 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100
-place_device shifter_inputp sky130_fd_pr__pfet_g5v0d10v5 $thick 960 \
-    w 1 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100
+place_device shifter_inputp sky130_fd_pr__pfet_g5v0d10v5 $thick $input_y \
+    w $input_w l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100
 
 # thin output inverter
 place_device shifter_outn sky130_fd_pr__nfet_01v8 $thin 229 \
@@ -46,12 +51,12 @@ paint_box metal1 0 [expr {$height - 96}] $width $height
 
 # sources and guards to the rails
 paint_box metal1 [expr {$thick - 102}] 0 [expr {$thick - 56}] 198
-paint_box metal1 [expr {$thick - 102}] 1096 [expr {$thick - 56}] [expr {$height - 96}]
+paint_box metal1 [expr {$thick - 102}] [expr {$input_y + $input_hw + 36}] [expr {$thick - 56}] [expr {$height - 96}]
 paint_box metal1 [expr {$thin - 67}] 0 [expr {$thin - 21}] 148
 paint_box metal1 [expr {$thin - 67}] 1166 [expr {$thin - 21}] [expr {$height - 96}]
 
 # gates joined, with a via to metal2 for the input
-paint_box metal1 [expr {$thick - 46}] 314 [expr {$thick + 46}] 855
+paint_box metal1 [expr {$thick - 46}] 314 [expr {$thick + 46}] [expr {$input_y - $input_hw - 5}]
 paint_box via1 [expr {$thick - 26}] [expr {$signal + 4}] [expr {$thick + 26}] [expr {$signal + 56}]
 paint_box metal1 [expr {$thin - 29}] 280 [expr {$thin + 29}] 925
 paint_box via1 [expr {$thin - 26}] [expr {$signal + 4}] [expr {$thin + 26}] [expr {$signal + 56}]
@@ -59,9 +64,10 @@ paint_box via1 [expr {$thin - 26}] [expr {$signal + 4}] [expr {$thin + 26}] [exp
 # Drain vias sit to the right of the pads, clear of the gate's metal2.
 paint_box metal1 [expr {$thick + 56}] 198 [expr {$thick + 124}] 282
 paint_box via1 [expr {$thick + 66}] 214 [expr {$thick + 118}] 266
-paint_box metal1 [expr {$thick + 56}] 896 [expr {$thick + 124}] 1096
-paint_box via1 [expr {$thick + 66}] 920 [expr {$thick + 118}] 972
-paint_box metal2 [expr {$thick + 62}] 208 [expr {$thick + 122}] 978
+set pad_bottom [expr {$input_y - $input_hw + 36}]
+paint_box metal1 [expr {$thick + 56}] $pad_bottom [expr {$thick + 124}] [expr {$input_y + $input_hw + 36}]
+paint_box via1 [expr {$thick + 66}] [expr {$pad_bottom + 24}] [expr {$thick + 118}] [expr {$pad_bottom + 76}]
+paint_box metal2 [expr {$thick + 62}] 208 [expr {$thick + 122}] [expr {$pad_bottom + 82}]
 paint_box metal1 [expr {$thin + 21}] 148 [expr {$thin + 122}] 248
 paint_box via1 [expr {$thin + 66}] 172 [expr {$thin + 118}] 224
 paint_box metal1 [expr {$thin + 21}] 966 [expr {$thin + 122}] 1166
