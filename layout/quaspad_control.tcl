@@ -57,30 +57,34 @@ set device(arm_inv_p)       {pfet_g5v0d10v5 1 0.5 1}
 set device(arm_inv_n)       {nfet_g5v0d10v5 1 0.5 1}
 set device(replica_pre)     {pfet_g5v0d10v5 1 0.5 1}
 set device(replica)         {nfet_g5v0d10v5 0.7 0.5 1}
-set device(replica_cap)     {nfet_g5v0d10v5 6.5 4 1}
+set device(replica_cap)     {nfet_g5v0d10v5 2 4 1}
 set device(detect_p)        {pfet_g5v0d10v5 2 0.5 1}
 set device(detect_boost)    {pfet_g5v0d10v5 2 0.5 1}
 set device(detect_n)        {nfet_g5v0d10v5 16 0.5 2}
 set device(detect_diode)    {nfet_g5v0d10v5 8 0.5 2}
 set device(detect_idle)     {nfet_g5v0d10v5 0.42 0.5 1}
-set device(done_inv_p)      {pfet_g5v0d10v5 4 0.5 1}
-set device(done_inv_n)      {nfet_g5v0d10v5 4 0.5 1}
+set device(done_inv_p)      {pfet_g5v0d10v5 8 0.5 1}
+set device(done_inv_n)      {nfet_g5v0d10v5 8 0.5 1}
 set device(rearm_nand_n1)   {nfet_g5v0d10v5 4 0.5 1}
 set device(rearm_nand_n2)   {nfet_g5v0d10v5 4 0.5 1}
 set device(rearm_nand_p1)   {pfet_g5v0d10v5 12 0.5 2}
 set device(rearm_nand_p2)   {pfet_g5v0d10v5 2 0.5 1}
 set device(rearm_p)         {pfet_g5v0d10v5 12 0.5 2}
-set device(rearm_n)         {nfet_g5v0d10v5 6 0.5 2}
+set device(rearm_n)         {nfet_g5v0d10v5 12 0.5 2}
 set device(out_inv_p)       {pfet_01v8 0.84 0.15 1}
 set device(out_inv_n)       {nfet_01v8 0.42 0.15 1}
 set device(hold_p1)         {pfet_01v8 1.68 0.15 1}
 set device(hold_p2)         {pfet_01v8 1.68 0.15 1}
-set device(hold_n1)         {nfet_01v8 0.42 0.15 1}
+set device(hold_n1)         {nfet_01v8 1.26 0.15 1}
 set device(hold_n2)         {nfet_01v8 0.42 0.15 1}
 
 # rows, left to right: device and its left pad, gate and right pad nets
 # (two-finger devices: outer pads, gate, middle pad)
+# The 8 um done inverter halves sit at the two ends of the done and done_n
+# tracks, where few other tracks pass: the PMOS first in row p1 over an empty
+# stretch of row n1, the NMOS under the long absent_p.
 set rows(n1) {
+    gap 430
     arm_inv_n       {vss arm arm_n}
     detect_idle     {vss arm_n done}
     rearm_nand_n2   {vss arm rearm_a}
@@ -88,9 +92,8 @@ set rows(n1) {
     arm_n2          {vss quench_seen_n arm}
     arm_n1          {arm recovery_n vss}
     busy_n3         {busy_b recovery_n busy_a}
-    done_inv_n      {vss done done_n}
     busy_n1         {busy_a detect quench_n}
-    seen_n          {vss quench_n quench_seen_n}
+    seen_n          {quench_seen_n quench_n vss}
     busy_n2         {busy_a busy quench_n}
     busy_inv_n      {vss quench_n busy}
     rearm_n         {vss rearm_n rearm}
@@ -99,11 +102,13 @@ set rows(n1) {
     detect_n        {detect_mid replica done}
     busy_n4         {vss supply_ok busy_b}
     detect_diode    {vss detect_mid detect_mid}
+    done_inv_n      {vss done done_n}
     ok_n1           {vss vdd_missing supply_ok}
     ok_n2           {supply_ok vq_low vss}
     absent_n        {vss vdd vdd_missing}
 }
 set rows(p1) {
+    done_inv_p      {vq done done_n}
     rearm_nand_p1   {vq done_n rearm_n}
     detect_p        {vq arm_n done}
     arm_inv_p       {vq arm arm_n}
@@ -113,7 +118,6 @@ set rows(p1) {
     arm_p2          {arm_a quench_seen_n arm}
     busy_p3         {vq recovery_n quench_n}
     seen_p          {vq quench_n quench_seen_n}
-    done_inv_p      {vq done done_n}
     busy_inv_p      {vq quench_n busy}
     busy_p2         {busy_c busy quench_n}
     busy_p4         {quench_n supply_ok vq}
@@ -167,21 +171,21 @@ set rows(p2) {
     out_inv_p       {vdd out out_n}
 }
 
-# gate vias of long devices, in internal units from their centre
+# gate vias away from the device centre, in internal units
 set offset(replica_cap) -258
 set offset(absent_n) -350
-set offset(absent_p) 850
+set offset(absent_p) 1280
 set offset(good_n1) 1950
 set offset(good_n2) 1950
 set offset(good_pk) 550
 
-# The replica capacitor reaches above the lower tracks of channel a. Its
-# source and drain stay on locali and join its guard ring there, so that
-# those metal1 tracks can cross it.
-set local_pads {replica_cap}
+# Moved left between the two rearm_p columns that come down past it.
+set offset(rearm_nand_n1) -39
 
 # channel heights, from the NMOS row to the PMOS row it faces
-set pair_height(a) 3351
+# Channel a is 2 um taller than its tracks need, because done and done_n run
+# above done_inv_n and detect_n and still end under the pads of done_inv_p.
+set pair_height(a) 3751
 set pair_height(b) 2675
 
 # tracks: net, counted from the NMOS (n) or PMOS (p) side, level
@@ -191,13 +195,13 @@ set tracks(a) {
     quench_n        {n 9}
     busy_a          {n 10}
     arm_n           {n 11}
-    detect          {n 11}
+    detect          {n 17}
     quench_seen_n   {n 12}
-    done_n          {n 13}
+    done_n          {n 19}
     rearm_n         {n 14}
     recovery_n      {n 15}
     rearm           {n 16}
-    done            {n 19}
+    done            {n 20}
     detect_mid      {p 0}
     vdd             {p 0}
     vq_low          {p 0}
@@ -209,10 +213,10 @@ set tracks(a) {
     busy_b          {p 9}
 }
 set tracks(b) {
-    out_n           {n 0}
-    hold            {n 1}
+    out_n           {n 5}
+    hold            {n 2}
     recovery_c      {n 2}
-    vq_low          {n 3}
+    vq_low          {n 4}
     recovery_d      {n 6}
     supply_ok       {n 7}
     done_n          {n 8}
@@ -241,10 +245,10 @@ set columns {
     rearm        pin   {busy_n2 213}
     detect       pin   {busy_inv_n -92}
     busy         pin   {busy_inv_n 92}
-    recovery_n   riser {seen_p -92}
+    recovery_n   riser {busy_p3 0}
     busy         riser {busy_inv_p 213}
     supply_ok    riser {busy_p4 133}
-    done_n       riser {busy_p3 213}
+    done_n       riser {arm_p2 213}
     recovery     riser {busy_inv_p -180}
     vdd_missing  riser {absent_p 1089}
     vq_low       riser {absent_p 457}
@@ -330,9 +334,6 @@ proc add_device {name row xc yc dir nets role {left_shared 0}} {
         lappend rings [expr {$dir > 0 ? "gbc" : "gtc"}] 0 $guard 0
     } else {
         lappend rings $guard 100
-    }
-    if {$name in $::local_pads} {
-        lappend rings viasrc 0 viadrn 0
     }
     place_device control_$name sky130_fd_pr__[dict get $g kind] $xc $yc \
         w [format %g [dict get $g w]] l [dict get $g l] nf [dict get $g fingers] \
@@ -509,6 +510,11 @@ proc gate_via {name} {
         set y1 [expr {$y + 46 * $dir}]
         paint_box metal1 [expr {$x - 32}] [expr {min($y, $y1)}] \
             [expr {$xc + $pitch / 2 + $gate_half}] [expr {max($y, $y1)}]
+    } elseif {abs($x - $xc) + 32 > $gate_half} {
+        # via moved past the end of a short gate strip, which is extended to it
+        set y1 [expr {$y + 46 * $dir}]
+        paint_box metal1 [expr {min($x - 32, $xc - $gate_half)}] [expr {min($y, $y1)}] \
+            [expr {max($x + 32, $xc + $gate_half)}] [expr {max($y, $y1)}]
     }
     return [list $x [expr {$y - 6 * $dir}] [expr {$y + 58 * $dir}]]
 }
@@ -526,17 +532,9 @@ proc pad_x {name} {
 }
 
 proc rail_pad {name x} {
-    global placed local_pads
+    global placed
     set g $placed($name)
     dict with g {}
-    if {$name in $local_pads} {
-        if {$dir > 0} {
-            paint_box locali [expr {$x - 17}] [expr {$yc - $half_y}] [expr {$x + 17}] [expr {$yc - $hw - $pad + 10}]
-        } else {
-            paint_box locali [expr {$x - 17}] [expr {$yc + $hw + $pad - 10}] [expr {$x + 17}] [expr {$yc + $half_y}]
-        }
-        return
-    }
     if {$dir > 0} {
         paint_box metal1 [expr {$x - 23}] [expr {$yc - $half_y}] [expr {$x + 23}] [expr {$yc - $hw - $pad + 10}]
     } else {
@@ -678,9 +676,9 @@ proc column_x {reference} {
 set rail 96
 set margin 300
 
-# Row p1 starts 0.79 um left of the others, because its first device
-# (rearm_nand_p1, two fingers) is that much wider than the one below it, and
-# the rest of the row must stay over the columns of row n1.
+# Row p1 starts 0.79 um left of the others, because rearm_nand_p1 (two
+# fingers) is that much wider than the device below it, and the rest of the
+# row must stay over the columns of row n1.
 set p1_start [expr {$margin - 158}]
 set bottom 66
 set p1 [expr {$bottom + $pair_height(a)}]
