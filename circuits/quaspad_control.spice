@@ -31,10 +31,10 @@ xok_n2 supply_ok vq_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as
 * and the release comes straight from recovery_n. While recovery is high the
 * set is blocked, and when it falls a detect still high sets busy as a level.
 * quench_n = not((detect or busy) and recovery_n and supply_ok)
-xbusy_n1 quench_n detect busy_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ set in 0.16 ns into 35 fF, tt
+xbusy_n1 quench_n detect busy_a vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets quench_n, about 50 fF with the drawn wire
 xbusy_n2 quench_n busy busy_a vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold only
-xbusy_n3 busy_a recovery_n busy_b vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so the stack stays fast
-xbusy_n4 busy_b supply_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same
+xbusy_n3 busy_a recovery_n busy_b vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide so the stack stays fast
+xbusy_n4 busy_b supply_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same
 xbusy_p1 busy_c detect vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rest hold only
 xbusy_p2 quench_n busy busy_c vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rest hold only
 xbusy_p3 quench_n recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ release edge into 35 fF

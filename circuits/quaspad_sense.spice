@@ -48,8 +48,8 @@ xth0p th0_n th0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xth0n th0_n th0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output inverter
-* drives the control's detect input, about 17 fF with wire
-xoutp detect first vq vq sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoutn detect first vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* drives the control's detect input, about 13 fF of drawn wire and 6 fF of gates
+xoutp detect first vq vq sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xoutn detect first vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 .ends quaspad_sense
