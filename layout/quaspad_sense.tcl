@@ -13,9 +13,9 @@ set th0p_w 0.42
 set th0p_l 0.15
 set th0n_w 0.42
 set th0n_l 0.15
-set outp_w 3
+set outp_w 5
 set outp_l 0.5
-set outn_w 1.5
+set outn_w 2.5
 set outn_l 0.5
 set blank_w 4
 set blank_fingers 2
@@ -141,11 +141,14 @@ set vdd_bottom [expr {$vq_bottom + $rail + 40}]
 set height [expr {$vdd_bottom + $rail}]
 
 # The dummy shares its bottom with the switches and the blanking NMOS abuts it,
-# so their guard rings merge. The blanking PMOS pair hangs from the vq rail.
+# so their guard rings merge.
 set dummy_y [expr {$switch_y - $sW + $dW}]
 set blank_inv_n_y [expr {$dummy_y + $dW + $inW + 324}]
-set blank_inv_p_y [expr {$vq_bottom - $ipW - 144}]
-set blank_y [expr {$vq_bottom - $bW - 144}]
+# The pair stays where a 3 um output PMOS put it, so the rearm and rearm_n
+# wiring under it keeps its spacing; its sources reach up to the vq rail.
+set pair_top [expr {min($vq_bottom, $well_bottom + 1006)}]
+set blank_inv_p_y [expr {$pair_top - $ipW - 144}]
+set blank_y [expr {$pair_top - $bW - 144}]
 
 # devices
 place_device sense_clamp sky130_fd_pr__nfet_05v0_nvt $clamp_x $clamp_y \
@@ -279,6 +282,9 @@ set finger [expr {$bL + 29}]
 paint_box metal1 [expr {$dummy_x + $inL + 6}] $lane [expr {$blank_x - $finger}] [expr {$lane + 46}]
 paint_box metal1 [expr {$blank_x - $finger - 46}] $lane [expr {$blank_x - $finger}] [expr {$gates + 46}]
 paint_box metal1 [expr {$blank_x - $finger - 46}] $gates [expr {$blank_x + $finger + 46}] [expr {$gates + 46}]
+
+# The pair's guard bars are joined to the vq rail above them.
+paint_box metal1 [expr {$blank_inv_p_x - $ipL - 163}] [expr {$blank_y + $bW + 144}] [expr {$blank_x + $blank_half + 163}] $vq_bottom
 
 # blanking inverter PMOS: source up to vq, drain down to the rearm_n lane
 set x $blank_inv_p_x
