@@ -14,10 +14,10 @@ set device(good_inv2_n)     {nfet_01v8 0.42 0.15 1}
 set device(ok_p)            {pfet_g5v0d10v5 0.42 4 1}
 set device(ok_n1)           {nfet_g5v0d10v5 0.42 0.5 1}
 set device(ok_n2)           {nfet_g5v0d10v5 1 0.5 1}
-set device(busy_n1)         {nfet_g5v0d10v5 4 0.5 1}
+set device(busy_n1)         {nfet_g5v0d10v5 8 0.5 1}
 set device(busy_n2)         {nfet_g5v0d10v5 1 0.5 1}
-set device(busy_n3)         {nfet_g5v0d10v5 4 0.5 1}
-set device(busy_n4)         {nfet_g5v0d10v5 6 0.5 1}
+set device(busy_n3)         {nfet_g5v0d10v5 8 0.5 1}
+set device(busy_n4)         {nfet_g5v0d10v5 12 0.5 1}
 set device(busy_p1)         {pfet_g5v0d10v5 1 0.5 1}
 set device(busy_p2)         {pfet_g5v0d10v5 1 0.5 1}
 set device(busy_p3)         {pfet_g5v0d10v5 4 0.5 1}
@@ -82,7 +82,9 @@ set device(hold_n2)         {nfet_01v8 0.42 0.15 1}
 # (two-finger devices: outer pads, gate, middle pad)
 # The 8 um done inverter halves sit at the two ends of the done and done_n
 # tracks, where few other tracks pass: the PMOS first in row p1 over an empty
-# stretch of row n1, the NMOS under the long absent_p.
+# stretch of row n1, the NMOS under the long absent_p. The 12 um busy_n4 sits
+# under absent_p too, past the ends of done and done_n, where no track of the
+# NMOS side passes over it. arm_p2 comes before arm_p1, so arm ends short of the set stack.
 set rows(n1) {
     gap 430
     arm_inv_n       {vss arm arm_n}
@@ -100,9 +102,9 @@ set rows(n1) {
     replica         {vss rearm replica}
     replica_cap     {vss replica vss}
     detect_n        {detect_mid replica done}
-    busy_n4         {vss supply_ok busy_b}
-    detect_diode    {vss detect_mid detect_mid}
     done_inv_n      {vss done done_n}
+    detect_diode    {vss detect_mid detect_mid}
+    busy_n4         {vss supply_ok busy_b}
     ok_n1           {vss vdd_missing supply_ok}
     ok_n2           {supply_ok vq_low vss}
     absent_n        {vss vdd vdd_missing}
@@ -114,8 +116,8 @@ set rows(p1) {
     arm_inv_p       {vq arm arm_n}
     rearm_p         {vq rearm_n rearm}
     rearm_nand_p2   {vq arm rearm_n}
-    arm_p1          {vq recovery_n arm_a}
-    arm_p2          {arm_a quench_seen_n arm}
+    arm_p2          {arm quench_seen_n arm_a}
+    arm_p1          {arm_a recovery_n vq}
     busy_p3         {vq recovery_n quench_n}
     seen_p          {vq quench_n quench_seen_n}
     busy_inv_p      {vq quench_n busy}
@@ -179,29 +181,34 @@ set offset(good_n1) 1950
 set offset(good_n2) 1950
 set offset(good_pk) 550
 
+# Moved left, clear of the arm column from arm_p2 above.
+set offset(arm_n1) -60
+
 # Moved left between the two rearm_p columns that come down past it.
 set offset(rearm_nand_n1) -39
 
 # channel heights, from the NMOS row to the PMOS row it faces
-# Channel a is 2 um taller than its tracks need, because done and done_n run
-# above done_inv_n and detect_n and still end under the pads of done_inv_p.
-set pair_height(a) 3751
+# Tracks that cross the 8 um devices of row n1 (the set stack, detect_n and
+# done_inv_n) start at level 19, and busy_b at level 29 just clears busy_n4.
+# Channel a is as tall as level 29 needs under the 4 um PMOS of row p1, plus
+# 20 nm that puts the PMOS side's levels on the NMOS side's grid.
+set pair_height(a) 3755
 set pair_height(b) 2675
 
 # tracks: net, counted from the NMOS (n) or PMOS (p) side, level
 set tracks(a) {
     vdd_missing     {n 2}
     arm             {n 9}
-    quench_n        {n 9}
-    busy_a          {n 10}
     arm_n           {n 11}
-    detect          {n 17}
-    quench_seen_n   {n 12}
+    quench_n        {n 16}
     done_n          {n 19}
-    rearm_n         {n 14}
-    recovery_n      {n 15}
-    rearm           {n 16}
     done            {n 20}
+    detect          {n 21}
+    rearm_n         {n 22}
+    rearm           {n 24}
+    busy_a          {n 25}
+    recovery_n      {n 27}
+    quench_seen_n   {n 28}
     detect_mid      {p 0}
     vdd             {p 0}
     vq_low          {p 0}
@@ -248,7 +255,7 @@ set columns {
     recovery_n   riser {busy_p3 0}
     busy         riser {busy_inv_p 213}
     supply_ok    riser {busy_p4 133}
-    done_n       riser {arm_p2 213}
+    done_n       riser {arm_p1 208}
     recovery     riser {busy_inv_p -180}
     vdd_missing  riser {absent_p 1089}
     vq_low       riser {absent_p 457}
@@ -429,9 +436,15 @@ proc track_y {channel net} {
 # Metal2 from y to the net's track, with the via onto the track. A column
 # closer than 0.44 um to another of the same net shares its via and is
 # bridged to it on metal2, to keep the via and metal2 spacing.
-proc connect {channel net x y} {
+proc connect {channel net x y {reach ""}} {
     global span
     set track [track_y $channel $net]
+
+    # A pad via above its track (or below, facing down) is covered from its
+    # far end, because the near end would leave the via without metal2.
+    if {$reach ne "" && ($reach - $y) * ($track - $y) < 0} {
+        set y $reach
+    }
     set near ""
     if {[info exists span($channel,$net)]} {
         foreach other $span($channel,$net) {
@@ -589,8 +602,8 @@ proc wire_row {row channel} {
                 if {$net eq $rail} {
                     rail_pad $name $x
                 } elseif {$net in $routed && !($which eq "left" && $strapped)} {
-                    lassign [pad_via $name $which] column y
-                    connect $channel $net $column $y
+                    lassign [pad_via $name $which] column y reach
+                    connect $channel $net $column $y $reach
                 }
             }
         } else {
@@ -609,13 +622,13 @@ proc wire_row {row channel} {
                 paint_box metal1 [expr {[lindex $pads 0] - 23}] [expr {min($y - 58 * $dir, $y - 28 * $dir)}] \
                     [expr {[lindex $pads end] + 23}] [expr {max($y - 58 * $dir, $y - 28 * $dir)}]
                 if {$left in $routed} {
-                    lassign [pad_via $name outer] column y
-                    connect $channel $left $column $y
+                    lassign [pad_via $name outer] column y reach
+                    connect $channel $left $column $y $reach
                 }
             }
             if {$right in $routed} {
-                lassign [pad_via $name middle] column y
-                connect $channel $right $column $y
+                lassign [pad_via $name middle] column y reach
+                connect $channel $right $column $y $reach
             }
         }
     }
