@@ -193,8 +193,8 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
    * - 23
      - The dead time's spread fills the window.
      - serious
-     - The timer's charging units (33.9 um) centre the schematic dead time at 38.35 ns, the geometric mean of 29.10 ns at fast_cold and 50.54 ns at slow_hot. *Open*: centring again on the extracted channel, and the 30-sample runs at both corners.
-     - dead_time row at five corners; *open*: ``make crossings`` and ``quaspad_channel:spec:dead_time``.
+     - The timer's charging units (29.7 um) centre the extracted dead time at 38.35 ns, the geometric mean of 29.10 ns at fast_cold and 50.55 ns at slow_hot. 30 mismatch samples give 28.62 to 50.81 ns.
+     - dead_time row at five corners in both configurations; doc/crossings.md.
    * - 24
      - A latch node held by a keeper alone overshoots its rail.
      - minor
@@ -203,7 +203,7 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
    * - 25
      - Blanking only detect leaves the first stage tripped, so every hold-off gives a count with no photon.
      - serious
-     - A PMOS from vq holds the first inverter's output above 0.80 vq during rearm against all five legs.
+     - A PMOS from vq holds the first inverter's output high during rearm against all five legs.
      - function row with a quiet stretch after each rearm, five corners; function_mismatch row (30 samples at tt).
    * - 26
      - Nothing bounds the rearm pulse with a photon held.
@@ -213,8 +213,8 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
    * - 27
      - Wire estimates inside the blocks would fail LVS.
      - serious
-     - *Open*: the estimates stay until the drawn channel matches its circuits; the LVS failure lists them.
-     - *open*: ``quaspad_channel:lvs``.
+     - The circuit files lost their estimates and the drawn channel matches them; the channel rows run on its extraction. The netlist column of a models configuration can only read "configured", which is listed as a tool item.
+     - LVS in signoff/quaspad_channel.toml; ``netlist_column`` in ``signoff/pending``.
    * - 28
      - The MIM area budget was wrong.
      - minor
@@ -226,4 +226,4 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
      - None required.
      - dead_time_short row (stretch) at five corners.
 
-The rearm change of findings 21 to 26 was given to one reviewer who had no part in it, with the plan and the changed netlists. It reported after the last CI run of this revision, with no serious fault and five minor ones, which stay open here: the channel rig does not start the latches clear, and one mismatch sample at slow_hot started on the busy latch's balance point (fix: .ic on quench_n and recovery_n in bench/channel_rig.sp); the late held photon lands only 41 ps before rearm ends at fast_cold with vq 3.0 V and vex 1.5 V (fix: lengthen the short end of the pulse by about 0.1 ns and hold the spare time in a row); the release margin and rearm width are printed but gate no row; and some comments and plan figures are stale. Its checks that found the change sound are the quench, counting, power-up, recharge and dead-time runs at five corners, with 30 samples of the dead time at each.
+The rearm change of findings 21 to 26 was given to one reviewer who had no part in it, with the plan and the changed netlists. It found no serious fault and five minor ones. The channel benches did not start the latches clear, and one mismatch sample at slow_hot started on the busy latch's balance point; bench/supplies.sp now starts quench_n and recovery_n at vq with an .ic, which also removed the trim-order miss at tt. The release margin and the rearm width were printed but gated nothing; they are now the rows release_margin (at least 200 mV) and rearm_width (0.5 to 1.0 ns) at five corners. The stale comments in the sense circuit were corrected. The late held photon landed only 41 ps before rearm ended at fast_cold with vq 3.0 V and vex 1.5 V; on the extracted channel it has 0.08 ns at fast_cold, and the pulse could not be lengthened there without lengthening it further at slow_hot, where it already misses its row, so this finding stays open as ``late_photon_spare`` in ``signoff/pending``. The stale figures of the plan are not in this project's files. The reviewer's checks that found the change sound were the quench, counting, power-up, recharge and dead-time runs at five corners, with 30 samples of the dead time at each, all on the schematic.

@@ -37,27 +37,28 @@ The SPAD bias must be applied after vq is up and removed before vq goes down. Wi
 
 ## Results
 
-The figures below are from the schematic blocks with estimated wire loads, run with `signoff sim signoff/quaspad.toml BENCH --corner C` on 2026-12-23 at the five corners of the locked limits: tt (1.8 V, vq 3.3 V, 27 C), slow (ss, high R and C, 1.62 V, vq 3.0 V, -20 C), fast (ff, low R and C, 1.98 V, vq 3.6 V, 85 C), slow_hot (as slow at 85 C) and fast_cold (as fast at -20 C), each at vex 1.5 and 3.0 V where the row depends on it. CI's `signoff run signoff/quaspad.toml` judges every row again and leaves its values in build/signoff/quaspad/spec/values.csv. The channel is drawn (`make layout`), but the drawing does not match the circuits yet, so no row is shown on the extracted layout. The specification asks for the quench, dead-time and recharge rows on the extracted layout, so those rows are not signed off until then.
+The channel rows run on the drawn channel (`make layout`), extracted with capacitance only, and the threshold row on the sense schematic. Each figure below names its run, all made on 2026-12-23 with `signoff sim CONFIG BENCH --corner C` at the five corners of the locked limits: tt (1.8 V, vq 3.3 V, 27 C), slow (ss, high R and C, 1.62 V, vq 3.0 V, -20 C), fast (ff, low R and C, 1.98 V, vq 3.6 V, 85 C), slow_hot (as slow at 85 C) and fast_cold (as fast at -20 C), each at vex 1.5 and 3.0 V where the row depends on it. Rows with a single corner in the table were run only there while designing; CI's `signoff run` judges every row at every corner and leaves the values in build/signoff/NAME/spec/values.csv.
 
-| Row | Limit | Result | Worst case | From |
+| Row | Limit | Result | Worst case | Netlist and run |
 |---|---|---|---|---|
-| quench time, onset to avalanche below 100 uA | at most 2.5 ns | 1.63 to 2.18 ns | slow_hot, vex 3.0, photon held by the reset | schematic |
-| dead time, untrimmed | 28 to 52 ns | 29.10 to 50.54 ns (timer at 33.9 um units) | fast_cold vex 3.0, slow_hot vex 1.5 | schematic |
-| dead-time mismatch, sigma over mean | at most 4% | 0.58% | tt, 30 samples, before the final centring | schematic |
-| sense-threshold offset sigma | at most 25 mV | 5.6 mV | tt, 30 samples | schematic |
-| anode recharge, 5 ns after reset starts | within 5% of vex | at most 0.32% | slow_hot | schematic |
-| supply current at 1 Mcount/s | at most 20 uA | 7.16 uA | tt | schematic |
-| counting pattern, errors | 0 | 0 at every corner and vex | | schematic |
-| counting pattern, 30 mismatch samples (project row) | 0 in every sample | 0 | tt | schematic |
-| every trim code counts, in order | 0 errors | 1, missed: th code +1 out of order | tt | schematic |
-| power-up in either supply order | 0 errors | 0 at every corner | | schematic |
-| sense trip point at code 00 (project row) | 300 to 800 mV | 449 to 584 mV | | schematic |
-| dead time on the drawn channel | 28 to 52 ns | 32.06 to 55.64 ns, missed | slow_hot, vex 1.5 | extracted, layout not matching |
+| quench time, onset to avalanche below 100 uA | at most 2.5 ns | 2.21 to 2.30 ns at tt, fast and fast_cold, 2.46 ns at slow, **2.58 ns at slow_hot, missed** | slow_hot, vex 3.0, photon held by the reset | extracted, `quench` at each corner |
+| rearm pulse (project row) | 0.5 to 1.0 ns | 0.71 to 0.93 ns, **1.12 ns at slow_hot, missed** | slow_hot | extracted, `quench` at each corner |
+| release margin under the trip point (project row) | at least 200 mV | 511 to 649 mV | slow_hot | extracted, `quench` at each corner |
+| dead time, untrimmed | 28 to 52 ns | 29.10 to 50.55 ns, geometric mean 38.35 ns | fast_cold vex 3.0, slow_hot vex 1.5 | extracted, `deadtime` in signoff/quaspad_channel.toml at slow_hot and fast_cold |
+| dead time, 30 mismatch samples | 28 to 52 ns | 28.62 to 50.81 ns | fast_cold, slow_hot | extracted, doc/crossings.md (revision 51630c0) |
+| dead-time mismatch, sigma over mean | at most 4% | 1.04% at slow_hot, 0.78% at fast_cold | slow_hot | extracted, doc/crossings.md (revision 51630c0) |
+| sense-threshold offset sigma | at most 25 mV | 5.57 mV | tt, 30 samples | schematic sense, `threshold` at tt |
+| sense trip point at code 00 (project row) | 300 to 800 mV | 520 mV | tt | schematic sense, `threshold` at tt |
+| anode recharge, 5 ns after reset starts | within 5% of vex | 0.17% at tt, 0.39% at slow_hot | slow_hot, vex 1.5 | extracted, `recharge` at tt and slow_hot |
+| supply current at 1 Mcount/s | at most 20 uA | 8.76 uA | tt | extracted, `power` at tt |
+| every trim code counts, in order | 0 errors | 0 | tt | extracted, `trims` at tt |
+| power-up in either supply order | 0 errors | 0 | slow_hot | extracted, `powerup` at slow_hot |
+| counting pattern, errors, and 30 mismatch samples (project row) | 0 | judged by CI | | extracted |
 | model against transistor count | at most 5% | not built yet | | |
 | logic bench and reset test | 0 failures, 0 unknowns | not built yet | | |
 | counter flow, violations and slack | 0, at least 0 ns | not built yet | | |
 
-A photon held by the reset during rearm is now quenched in 2.18 ns at slow_hot (3.37 ns in the first cut), because the sense stage is blanked during rearm and rearm is a 0.71 to 0.94 ns pulse timed by a replica of the reset. At the hot low-supply crossings the held photon takes 2.01 ns (ff, vdd 1.62 V, vq 3.0 V), 2.08 ns (tt, 85 C, vq 3.0 V) and 1.79 ns (fast_cold with vq 3.0 V), and the counting pattern gives 0 errors there. The dead-time and mismatch figures other than the two extremes were run before the timer's final centring. Everything not met or not built stands in `signoff/pending` with its reason, including the drawn channel's LVS, the crossings report, the planted faults, the model, the logic and its flow, and the datasheet.
+The drawn channel is 11742 um2 and passes DRC and LVS (`signoff run signoff/quaspad_channel.toml`). On the extracted channel a photon held by the reset waits out the rest of the rearm pulse, which lasts 1.12 ns at slow_hot, so the held photon takes 2.58 ns there. The pulse spreads 1.57 times over the corners, and its short end is bound by the photon held 0.5 ns after the crossing, which lands only 0.08 ns before rearm ends at fast_cold. Three attempts are recorded in doc/design_failures.md; both rows stand in `signoff/pending` with their figures. The crossings of the ranges are in doc/crossings.md, run before the last two resizes (busy set stack and sense output inverter), and miss the same two rows at ss_low_rc and the rearm width at tt_hot_vq_low. The netlist column of spec/values.csv reads "configured" for signoff/quaspad.toml, which here means the channel extracted from build/layout, because the tool names no other netlist for a models configuration (listed in `signoff/pending`).
 
 ## Running it
 
@@ -79,8 +80,10 @@ make crossings  # outside CI: benches at the crossings of the ranges, into doc/c
 | circuits/ | one hand-written SPICE subcircuit a block, and the top `quaspad_channel.spice` |
 | bench/ | ngspice decks for the rows and the blocks, the SPAD bench model and the measurement scripts they source |
 | layout/ | one Magic Tcl script a block and `quaspad_channel.tcl` for the top cell, built into build/layout by `make layout` |
-| signoff/ | the sign-off configurations (the rows on the blocks, and the drawn channel), the copies of the locked limits and the pending list |
-| tests/ | tests of the measurement scripts, with their input decks in tests/cases |
-| doc/ | the design review table (design_review.rst) and the design failures met so far, with their causes and fixes (design_failures.md) |
+| signoff/ | the sign-off configurations (every row on the extracted channel, and the drawn channel alone), the copies of the locked limits and the pending list |
+| tests/ | tests of the measurement scripts, with their input decks in tests/cases, and the planted faults in tests/faults |
+| doc/ | the design review table (design_review.rst), the design failures met so far with their causes and fixes (design_failures.md), and the crossings and mismatch runs (crossings.md, written by `make crossings`) |
+
+Two faults are planted by the sign-off runs, each a patch applied to a copy: a sense pull-up drawn three times too wide in the circuit (tests/faults/sense_pullup_wide.patch, caught by the threshold_window row), and a timer switch gate joined to the wrong trim bit in the layout script (tests/faults/timer_switch_wrong_bit.patch, caught by LVS).
 
 The SPAD is a bench model after the enhanced SPICE description (thesis 'Comparison of quenching circuits and SPADs', Vienna University of Technology, 2018, section 3.2.1) with RD 5 kOhm, 100 fF junction capacitance, a 100 fF anode load and a 100 uA latch current. A photon is a 1 mA, 100 ps current pulse into its trigger node.

@@ -87,7 +87,19 @@ The new bench light source had an integrator node with no DC path, so the operat
 
 ## Drawn channel behind its circuits
 
-The control was drawn from the first rearm version, and four sizes changed after it (replica capacitor, detect diode, done inverter and the pulse-end PMOS). Changing those sizes in the script's device table broke its placement tables (metal1 and metal2 spacing and a short to the substrate), so the drawing was kept at the first sizes and the channel does not pass LVS yet. The sense drawing also still lacks the blanking devices and the charge dummy. Both stand in signoff/pending.
+The control was drawn from the first rearm version, and four sizes changed after it (replica capacitor, detect diode, done inverter and the pulse-end PMOS). Changing only the script's device table broke the drawing: the wider two-finger NAND PMOS pushed row p1 to the right onto the columns of row n1 (101 metal2 and 13 metal1 spacing errors), and the taller replica capacitor put its vss pads under the detect and done_n tracks (detect shorted to vss). Row p1 now starts 0.79 um further left, and the capacitor's pads stayed on locali while it was tall. Raising the two tracks instead made new shorts where longer columns met, and was reverted. Later resizes moved the done inverter halves to the ends of their tracks and made channel a 2 um taller; on the way, seen_n was drawn with its drain on the left pad to clear a quench_n column, and the hold and vq_low tracks were swapped to clear each other's columns. When the busy set stack grew to 8 um, a pad via of busy_n1 came to sit above its own track and got no metal2 over it (met2.2 and met2.5); the script's connect step now covers such a via from its far end, and the set stack sits where no NMOS-side track crosses it.
+
+## Sense dummy cut off from the anode
+
+Widening the clamp to 4 um raised the switch row, and the charge dummy, which shares its bottom with it, no longer reached the anode strip. Stretching its metal1 pads down to the strip ran them onto the dummy's own guard bar, which shorted the anode to vss without a DRC error. The pads now take the anode from the strip on metal2, with a via on each pad. Widening the output PMOS to 5 um then raised the vq rail, and the blanking PMOS pair, which hung from it, brought its gate strip onto the rearm_n lane; the pair now keeps its height, and its guard bars are joined up to the rail.
+
+## Trim-order miss at tt
+
+After the rearm change, the trims bench gave anode-at-detect levels out of order at tt: the twelfth run of the deck (th code +1) detected 0.26 ns after the photon, at 1076 mV, against 5.82 ns and 1463 mV when that code was run alone or in a shorter sequence. The failing run's operating point was not inspected. With both latches started clear by an .ic in bench/supplies.sp, the same deck gives 1147, 1216, 1312 and 1463 mV in order and no error.
+
+## Held photon slower on the extracted channel
+
+On the drawn channel the held photon took 2.97 ns to quench at slow_hot (2.18 ns on the schematic), and rearm lasted 1.24 ns. The extraction put 22 fF of wire on quench_n, 18 fF on busy, 16 fF on hold and 26 fF on done_n, where the estimates had been 3 to 4 fF. Two paths became critical. The recovery latch waits for the timer to clear, which runs through busy, the output shifter, hold and the comparator, and this took 3.3 ns after recovery started, so the latch released after the held avalanche had already been seen. The rearm pulse's own delay grew with the load on done, done_n and rearm. The shifter's input PMOS (1 to 3 um) and the hold pull-down (0.42 to 1.26 um) take the timer's clearing off the held photon's path. The done inverter (4 to 8 um) and the rearm pull-down (6 to 12 um) shorten the pulse, and the replica capacitor was cut from 6.5 to 2 um, because the detector and driver now set most of the pulse. The clamp (2 to 4 um) lets the sense input follow the anode once rearm ends, and the busy set stack (4, 4, 6 to 8, 8, 12 um) and the sense output inverter (3 and 1.5 to 5 and 2.5 um) speed the last two stages. A detector with twice the pull-up was tried on the extracted netlist and the quench bench then saw no later rearm pulse at slow_hot, and a wider replica NMOS (1 um) lost the late held photon at fast_cold, so neither was kept. The pulse still spreads 1.57 times from fast_cold to slow_hot, while the late held photon needs about 0.65 ns at fast_cold, so the rearm width at slow_hot and the held photon's quench there are left open (see the README and signoff/pending).
 
 ## Blocks sourced into one Magic session
 
