@@ -31,7 +31,7 @@ xok_n2 supply_ok vq_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as
 * and the release comes straight from recovery_n. While recovery is high the
 * set is blocked, and when it falls a detect still high sets busy as a level.
 * quench_n = not((detect or busy) and recovery_n and supply_ok)
-xbusy_n1 quench_n detect busy_a vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets quench_n, about 50 fF with the drawn wire
+xbusy_n1 quench_n detect busy_a vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets quench_n against the pull-up gate and about 22 fF of drawn wire
 xbusy_n2 quench_n busy busy_a vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold only
 xbusy_n3 busy_a recovery_n busy_b vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide so the stack stays fast
 xbusy_n4 busy_b supply_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same
@@ -117,7 +117,7 @@ xdetect_n done replica detect_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf
 xdetect_diode detect_mid detect_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ half the width, which lifts the trip to about 2.25 V
 xdetect_idle done arm_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds done low between pulses
 xdone_inv_p done_n done vq vq sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ trip near vq/2, well above done's low level
-xdone_inv_n done_n done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the NAND and the recovery release, about 50 fF with wire
+xdone_inv_n done_n done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the NAND, the detector boost and the recovery release, about 28 fF of drawn wire
 
 * rearm driver
 * rearm = arm and done_n
@@ -134,6 +134,6 @@ xout_inv_p out_n out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xout_inv_n out_n out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
 xhold_p1 hold_a out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.04 ps=4.04 $ 10 fF timer input
 xhold_p2 hold vq_low hold_a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.04 ps=4.04 $ same
-xhold_n1 hold out_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ clears the timer while rearm runs, about 26 fF with wire
+xhold_n1 hold out_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ clears the timer while rearm runs, about 16 fF of drawn wire and the timer's hold gates
 xhold_n2 hold vq_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 .ends

@@ -2,7 +2,7 @@
 .subckt quaspad_sense anode detect rearm th0 th1 vq vdd vss
 
 * input clamp
-* native with its gate at vdd, input holds near 1.75 to 2.1 V over the corners while the anode is at vq
+* native with its gate at vdd, so the input holds near vdd while the anode is at vq
 xclamp anode vdd input vss sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the input keeps up with the anode once rearm ends
 
 * first inverter pull-up
@@ -48,7 +48,7 @@ xth0p th0_n th0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xth0n th0_n th0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output inverter
-* drives the control's detect input, about 13 fF of drawn wire and 6 fF of gates
+* drives the control's busy set gate and about 13 fF of drawn wire
 xoutp detect first vq vq sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xoutn detect first vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 

@@ -232,21 +232,16 @@ paint_box via1 [expr {$x + 6}] [expr {$vdd_bottom + 22}] [expr {$x + 58}] [expr 
 via_up [expr {$leg_x(3) - 26}] $gate_bottom
 paint_box metal2 [expr {$leg_x(3) - 30}] 0 [expr {$leg_x(3) + 30}] [expr {$gate_bottom + 58}]
 
-# dummy: both pads down to the anode strip
+# dummy: both pads up from the anode strip
+# The pads start above the strip, and metal1 down to it would meet the guard
+# bar below them, so metal2 rises from the strip to a via on each pad.
 set x $dummy_x
+set pad_bottom [expr {$dummy_y - 31 - $dW}]
 foreach side {-1 1} {
     set pad [expr {$x + $side * ($dL + 29)}]
-    set pad_bottom [expr {$dummy_y - 31 - $dW}]
-    if {$pad_bottom + 60 < $anode_bottom} {
-        paint_box metal1 [expr {$pad - 26}] [expr {$anode_bottom - 10}] [expr {$pad + 26}] [expr {$anode_top + 10}]
-        paint_box via1 [expr {$pad - 26}] [expr {$anode_bottom + 4}] [expr {$pad + 26}] [expr {$anode_top - 4}]
-    } else {
-        # The pads start above the strip, which would bring metal1 onto the
-        # guard bar below them, so metal2 rises from the strip to a via on the pad.
-        paint_box metal2 [expr {$pad - 30}] $anode_bottom [expr {$pad + 30}] [expr {$pad_bottom + 118}]
-        paint_box metal1 [expr {$pad - 26}] [expr {$pad_bottom + 44}] [expr {$pad + 26}] [expr {$pad_bottom + 128}]
-        paint_box via1 [expr {$pad - 26}] [expr {$pad_bottom + 60}] [expr {$pad + 26}] [expr {$pad_bottom + 112}]
-    }
+    paint_box metal2 [expr {$pad - 30}] $anode_bottom [expr {$pad + 30}] [expr {$pad_bottom + 118}]
+    paint_box metal1 [expr {$pad - 26}] [expr {$pad_bottom + 44}] [expr {$pad + 26}] [expr {$pad_bottom + 128}]
+    paint_box via1 [expr {$pad - 26}] [expr {$pad_bottom + 60}] [expr {$pad + 26}] [expr {$pad_bottom + 112}]
 }
 
 # The blanking NMOS source reaches vss through its guard bar and a strip down

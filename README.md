@@ -52,8 +52,10 @@ The channel rows run on the drawn channel (`make layout`), extracted with capaci
 | anode recharge, 5 ns after reset starts | within 5% of vex | 0.17% at tt, 0.39% at slow_hot | slow_hot, vex 1.5 | extracted, `recharge` at tt and slow_hot |
 | supply current at 1 Mcount/s | at most 20 uA | 8.76 uA | tt | extracted, `power` at tt |
 | every trim code counts, in order | 0 errors | 0 | tt | extracted, `trims` at tt |
-| power-up in either supply order | 0 errors | 0 | slow_hot | extracted, `powerup` at slow_hot |
-| counting pattern, errors, and 30 mismatch samples (project row) | 0 | judged by CI | | extracted |
+| power-up in either supply order | 0 errors | 0 at every corner | | extracted, `powerup` at slow_hot and .ci/run on revision a0d389d |
+| counting pattern, errors | 0 | 0 at every corner and vex | | extracted, .ci/run on revision a0d389d |
+| counting pattern, 30 mismatch samples (project row) | 0 in every sample | 0 | tt | extracted, .ci/run on revision a0d389d |
+| dead time at the shortest code (stretch row, gates nothing) | 14 to 26 ns | 16.85 to 28.96 ns, over 26 at slow_hot | slow_hot, vex 1.5 | extracted, .ci/run on revision a0d389d |
 | model against transistor count | at most 5% | not built yet | | |
 | logic bench and reset test | 0 failures, 0 unknowns | not built yet | | |
 | counter flow, violations and slack | 0, at least 0 ns | not built yet | | |

@@ -95,11 +95,11 @@ Widening the clamp to 4 um raised the switch row, and the charge dummy, which sh
 
 ## Trim-order miss at tt
 
-After the rearm change, the trims bench gave anode-at-detect levels out of order at tt: the twelfth run of the deck (th code +1) detected 0.26 ns after the photon, at 1076 mV, against 5.82 ns and 1463 mV when that code was run alone or in a shorter sequence. The failing run's operating point was not inspected. With both latches started clear by an .ic in bench/supplies.sp, the same deck gives 1147, 1216, 1312 and 1463 mV in order and no error.
+After the rearm change, the trims bench gave anode-at-detect levels out of order at tt: the twelfth run of the deck (th code +1) detected 0.26 ns after the photon, at 1076 mV, where the same code run alone, or last in a sequence of five th runs, detected 0.82 ns after it. The failing run's operating point was not inspected. With both latches started clear by an .ic in bench/supplies.sp, the same deck gives 1147, 1216, 1312 and 1463 mV in order and no error.
 
 ## Held photon slower on the extracted channel
 
-On the drawn channel the held photon took 2.97 ns to quench at slow_hot (2.18 ns on the schematic), and rearm lasted 1.24 ns. The extraction put 22 fF of wire on quench_n, 18 fF on busy, 16 fF on hold and 26 fF on done_n, where the estimates had been 3 to 4 fF. Two paths became critical. The recovery latch waits for the timer to clear, which runs through busy, the output shifter, hold and the comparator, and this took 3.3 ns after recovery started, so the latch released after the held avalanche had already been seen. The rearm pulse's own delay grew with the load on done, done_n and rearm. The shifter's input PMOS (1 to 3 um) and the hold pull-down (0.42 to 1.26 um) take the timer's clearing off the held photon's path. The done inverter (4 to 8 um) and the rearm pull-down (6 to 12 um) shorten the pulse, and the replica capacitor was cut from 6.5 to 2 um, because the detector and driver now set most of the pulse. The clamp (2 to 4 um) lets the sense input follow the anode once rearm ends, and the busy set stack (4, 4, 6 to 8, 8, 12 um) and the sense output inverter (3 and 1.5 to 5 and 2.5 um) speed the last two stages. A detector with twice the pull-up was tried on the extracted netlist and the quench bench then saw no later rearm pulse at slow_hot, and a wider replica NMOS (1 um) lost the late held photon at fast_cold, so neither was kept. The pulse still spreads 1.57 times from fast_cold to slow_hot, while the late held photon needs about 0.65 ns at fast_cold, so the rearm width at slow_hot and the held photon's quench there are left open (see the README and signoff/pending).
+On the drawn channel the held photon took 2.97 ns to quench at slow_hot (2.18 ns on the schematic), and rearm lasted 1.24 ns. The extraction put 22 fF of wire on quench_n, 18 fF on busy and 16 fF on hold, where the estimates had been 3 to 5 fF, and 26 fF on done_n, which had none. Two paths became critical. The recovery latch waits for the timer to clear, which runs through busy, the output shifter, hold and the comparator, and this took 3.3 ns after recovery started, so the latch released after the held avalanche had already been seen. The rearm pulse's own delay grew with the load on done, done_n and rearm. The shifter's input PMOS (1 to 3 um) and the hold pull-down (0.42 to 1.26 um) take the timer's clearing off the held photon's path. The done inverter (4 to 8 um) and the rearm pull-down (6 to 12 um) shorten the pulse, and the replica capacitor was cut from 6.5 to 2 um, because the detector and driver now set most of the pulse. The clamp (2 to 4 um) lets the sense input follow the anode once rearm ends, and the busy set stack (4, 4, 6 to 8, 8, 12 um) and the sense output inverter (3 and 1.5 to 5 and 2.5 um) speed the last two stages. A detector with twice the pull-up was tried on the extracted netlist and the quench bench then saw no later rearm pulse at slow_hot, and a wider replica NMOS (1 um) lost the late held photon at fast_cold, so neither was kept. The pulse still spreads 1.57 times from fast_cold to slow_hot, while the late held photon needs about 0.65 ns at fast_cold, so the rearm width at slow_hot and the held photon's quench there are left open (see the README and signoff/pending).
 
 ## Blocks sourced into one Magic session
 
