@@ -40,7 +40,8 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
      - serious
      - Typical hold-off of 36.3 ± 0.4 ns, fixed part of 1.8 to 3.0 ns, MIM units
        of 10 um or more.
-     - dead_time row at every corner; *open*: ``make crossings``.
+     - dead_time row at every corner; ``make crossings`` (doc/crossings.md),
+       31.1 to 47.0 ns at the six crossings.
    * - 4
      - A 5 uA comparator tail adds 2.4 to 2.9 ns on the ramp, and a tap trim
        takes the NMOS pair below its input range at vdd 1.62 V.
@@ -90,7 +91,8 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
        at 17% of vex after 5 ns.
      - serious
      - Rearm ends on the anode's return, reset sized at that crossing.
-     - recharge row at every corner; *open*: ``make crossings``.
+     - recharge row at every corner; ``make crossings`` (doc/crossings.md),
+       at most 0.50% at the six crossings.
    * - 11
      - The reset's turn-off charge kicks the anode by about 46 mV at vex 1.5 V.
      - minor
@@ -107,7 +109,7 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
      - vdd 1.62 V with vq 3.6 V was never run.
      - minor
      - Added to the crossings run.
-     - *open*: ``make crossings``.
+     - ``make crossings`` (doc/crossings.md, vdd_low_vq_high).
    * - 14
      - The 200-arrival run with a 10 ps maximum step takes about 30 minutes a
        corner.
@@ -156,8 +158,8 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
        planned is a rearm input to the sense stage that holds it released
        during rearm, so busy can be judged right after rearm with no stale
        detect and no long timer.
-     - *open*: crossings run; the figures above are from ``signoff sim`` of
-       the quench bench at those conditions. Closed by the rearm change of
+     - The figures above are from ``signoff sim`` of the quench bench at
+       those conditions. Closed by the rearm change of
        findings 21 to 26: 2.18 ns at slow_hot, 2.08 ns at tt, 85 C, vq 3.0 V.
    * - 18
      - The quench bench placed its held photon only 0.2 ns into rearm. A photon
@@ -171,15 +173,17 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
        rest, over the 30 mV budget of finding 11. The recharge row still passes
        (2.18% against 5%).
      - minor
-     - *Open*: a half-size dummy or a slower rearm fall.
-     - *open*: crossings run.
+     - A charge dummy in the sense block takes up the reset's turn-off charge.
+       The dip that remains after rearm falls is listed as ``kick_dip``.
+     - recharge row at every corner; kick_dip_mv of the recharge bench at the
+       crossings (doc/crossings.md).
    * - 20
      - At ss and 85 C the dead time is 51.7 ns at vex 1.5 V, 0.3 ns inside the
        52 ns limit.
      - minor
-     - None yet. The hold-off is centred for the plan's R·C spread, and the
-       fixed part grows at hot because the sense and control slow down.
-     - *open*: crossings run.
+     - The hold-off is centred again on the extracted channel (finding 23),
+       which reads 50.55 ns at slow_hot.
+     - dead_time row at every corner; ``make crossings`` (doc/crossings.md).
    * - 21
      - Held photons timed from rearm rising never land in rearm at vex 1.5 V, and with vq equal to vex breakdown is no reference.
      - serious
@@ -218,7 +222,7 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
    * - 28
      - The MIM area budget was wrong.
      - minor
-     - The drawn channel is 11151 um2, the timer 94.6 by 56.6 um, because of the bottom-plate spacing rules.
+     - The drawn channel is 11742 um2, the timer 94.6 by 56.6 um, because of the bottom-plate spacing rules.
      - area figure of the analog configuration; listed as ``area``.
    * - 29
      - The shortest trim keeps three fixed units.
