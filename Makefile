@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all count test unit layout signoff pending crossings clean
+.PHONY: all count test unit layout signoff pending crossings countrate clean
 
 all: count
 
@@ -53,6 +53,11 @@ pending:
 # dead time's mismatch at its extreme corners, into doc/crossings.md
 crossings:
 	$(PYTHON) bench/crossings.py
+
+# outside CI: the count-rate curve from the model at typical, with a few
+# transistor points, into doc/countrate.csv and doc/countrate.md
+countrate:
+	signoff sim bench/countrate.toml countrate --corner tt
 
 clean:
 	rm -rf build
