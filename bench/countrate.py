@@ -52,9 +52,15 @@ def revision():
     return done.stdout.strip()
 
 
+def sequence_rate(span):
+    return model_bench.SEQUENCE_LENGTH / span
+
+
 def table_text(corner, release, timing, points):
-    rates = sorted(set(CURVE_RATES) | {point[0] for point in points})
-    measured = {rate: out_edges / span for rate, out_edges, _, span in points}
+    # A short sequence's own rate is some percent off its nominal one, so each
+    # transistor point stands at the rate its 200 arrivals really have.
+    measured = {round(sequence_rate(span), -3): out_edges / span for _, out_edges, _, span in points}
+    rates = sorted(set(CURVE_RATES) | set(measured))
     lines = [f"# written by bench/countrate.py ({COMMAND}) at revision {release}, corner {corner.name}", HEADER]
     for rate in rates:
         law = non_paralysable_rate(rate, timing.dead_time)
@@ -67,7 +73,8 @@ def record_text(corner, release, date, timing, points, wall_time):
     rows = []
     for rate, out_edges, model_count, span in points:
         error = 100 * abs(model_count - out_edges) / out_edges
-        rows.append(f"| {rate / 1e6:g} | {span * 1e6:.2f} | {out_edges} | {model_count} | {error:.1f} |")
+        rows.append(f"| {rate / 1e6:g} | {sequence_rate(span) / 1e6:.2f} | {span * 1e6:.2f} | {out_edges} "
+                    f"| {model_count} | {error:.1f} |")
     return f"""# Count rate
 
 This record is written by `bench/countrate.py`, run as `{COMMAND}` (`signoff sim bench/countrate.toml countrate --corner {corner.name}`), at revision {release} on {date}, corner {corner.name}. It took {wall_time:.0f} s.
@@ -85,10 +92,10 @@ The channel counts as a non-paralysable counter whose dead time is the sum of th
 | held from, after timeout rising | {timing.crossing_time * 1e9:.3f} ns |
 | dead time τ | {timing.dead_time * 1e9:.2f} ns |
 
-The extracted channel was run on one seeded sequence of 200 arrivals at each of a few rates, and the model counted the same sequence. The transistor count is the number of out edges, each paired with its own avalanche.
+The extracted channel was run on one seeded sequence of 200 arrivals at each of a few rates, and the model counted the same sequence. The transistor count is the number of out edges, each paired with its own avalanche. A sequence this short has a rate some percent off its nominal one, so the table gives both, and the curve places each transistor point at the rate that its sequence really has.
 
-| Rate (Mphoton/s) | Span (us) | Transistor count | Model count | Difference (%) |
-|---|---|---|---|---|
+| Nominal rate (Mphoton/s) | Sequence rate (Mphoton/s) | Span (us) | Transistor count | Model count | Difference (%) |
+|---|---|---|---|---|---|
 {chr(10).join(rows)}
 
 The curve is in `doc/countrate.csv`, with the law and the transistor points beside the model.

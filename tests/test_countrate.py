@@ -36,10 +36,16 @@ def test_table_has_the_shared_form():
     assert rates == sorted(rates) and rates[0] == pytest.approx(0.1) and rates[-1] == pytest.approx(40)
     assert all(len(row) == 4 for row in table)
 
-    # the transistor column is filled at its own rate alone, as counts over the span
+    # the transistor column is filled alone at the sequence's own rate, 200 arrivals
+    # over 20 us, as counts over the span
     filled = [row for row in table if row[3]]
     assert len(filled) == 1 and float(filled[0][0]) == pytest.approx(10)
     assert float(filled[0][3]) == pytest.approx(150 / 20e-6 / 1e6, abs=1e-4)
+
+    points = [(10e6, 150, 151, 25e-6)]
+    _, _, table = rows(countrate.table_text(CORNER, "abc1234", timing, points))
+    filled = [row for row in table if row[3]]
+    assert len(filled) == 1 and float(filled[0][0]) == pytest.approx(8)
 
 
 def test_law_column_uses_the_model_dead_time():
