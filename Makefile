@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all count test unit layout signoff pending crossings clean
+.PHONY: all count test unit layout signoff pending crossings flow clean
 
 all: count
 
@@ -53,6 +53,10 @@ pending:
 # dead time's mismatch at its extreme corners, into doc/crossings.md
 crossings:
 	$(PYTHON) bench/crossings.py
+
+# the counter through the stock OpenROAD flow into build/flow, as the flow bench runs it
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
