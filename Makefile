@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all count test unit layout signoff pending crossings countrate clean
+.PHONY: all count test unit layout signoff pending crossings countrate flow clean
 
 all: count
 
@@ -58,6 +58,10 @@ crossings:
 # transistor points, into doc/countrate.csv and doc/countrate.md
 countrate:
 	signoff sim bench/countrate.toml countrate --corner tt
+
+# the counter through the stock OpenROAD flow into build/flow, as the flow bench runs it
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
