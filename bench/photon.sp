@@ -1,4 +1,4 @@
-* quaspad one photon at rest: anode, avalanche current and out for the datasheet
+* quaspad one photon at rest: anode, avalanche current, rearm and out for the datasheet
 
 .include channel_rig.sp
 .include supplies.sp
@@ -10,7 +10,7 @@ iphoton 0 photon pwl(0 0 5n 0 5.02n 1m 5.12n 1m 5.14n 0)
 
 .control
 set num_threads=1
-save v(anode) v(monitor) v(out)
+save v(anode) v(monitor) v(out) v(xchannel.rearm)
 run
 
 * figures quoted beside the plot
@@ -27,5 +27,5 @@ print t_quench_ns t_dead_ns
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata photon.dat v(anode) v(monitor) v(out)
+wrdata photon.dat v(anode) v(monitor) v(out) v(xchannel.rearm)
 .endc
