@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all count test unit layout signoff pending crossings clean
+.PHONY: all count test unit layout signoff pending crossings datasheet plots layout-plot clean
 
 all: count
 
@@ -53,6 +53,29 @@ pending:
 # dead time's mismatch at its extreme corners, into doc/crossings.md
 crossings:
 	$(PYTHON) bench/crossings.py
+
+# Datasheet tables and plots from one sign-off run, for example after CI:
+#   make datasheet plots RUN="CI run of 2026-12-24" REVISION=abc1234
+# The figures come from each configuration's spec/values.csv, so RUN and
+# REVISION must name the run that left them there.
+VALUES_MODELS ?= build/signoff/quaspad/spec/values.csv
+VALUES_CHANNEL ?= build/signoff/quaspad_channel/spec/values.csv
+
+datasheet:
+	@test -n "$(RUN)" && test -n "$(REVISION)" || { echo "datasheet: give RUN and REVISION of the sign-off run"; exit 1; }
+	$(PYTHON) doc/datasheet_tables.py --run "$(RUN)" --revision "$(REVISION)" \
+	  --values signoff/quaspad.toml $(VALUES_MODELS) \
+	  --values signoff/quaspad_channel.toml $(VALUES_CHANNEL)
+
+# photon at tt simulated afresh, dead times from the run, count rate from doc/countrate.csv
+plots:
+	@test -n "$(RUN)" || { echo "plots: give RUN, the sign-off run that left $(VALUES_MODELS)"; exit 1; }
+	$(PYTHON) doc/plots.py --values $(VALUES_MODELS) --run "$(RUN)"
+
+# KLayout's Python, because python3 has no klayout module
+layout-plot:
+	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE (Python with the klayout module) is not set"; exit 1; }
+	$(PYTHON_EXE) doc/layout_plot.py
 
 clean:
 	rm -rf build

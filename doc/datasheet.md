@@ -1,0 +1,134 @@
+# quaspad channel datasheet
+
+The quaspad channel is one pixel of a photon-counting SPAD image sensor, drawn in SKY130 at transistor level. It quenches each avalanche by the mixed active-passive technique and holds the diode off for a dead time of about 40 ns. That dead time comes from a ratiometric RC timer built from matched kit resistors and capacitors, so it stays uniform from pixel to pixel across an array. Each quenched avalanche gives one rising edge on `out`, a 1.8 V signal for the counter that follows.
+
+![The drawn channel, 98.3 by 119.5 um](layout.png)
+
+The picture is the channel's top cell as `make layout` draws it (`make layout-plot` renders it). The timer fills the upper half with its MIM capacitor array and the interleaved resistor row beside it. The control, with its two latches and the rearm pulse, sits in the middle. The anode side (load, pull-up and reset), the sense stage and the output shifter share the bottom row, which keeps the anode short and away from the timer.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| anode | inout | 0 to vq | SPAD anode. The cathode sits off chip at breakdown plus an excess voltage (vex) of 1.5 to 3.0 V |
+| out | output | vdd | rises once for each quenched avalanche and stays high while the channel is busy |
+| dt0, dt1, dt2 | input | vdd | static dead-time trim, two's complement, 000 untrimmed, 100 shortest |
+| th0, th1 | input | vdd | static threshold trim, two's complement, 00 untrimmed |
+| vq | supply | 3.0 to 3.6 V | quench supply for the anode side, the sense stage and the control |
+| vdd | supply | 1.62 to 1.98 V | logic supply for the timer and the output |
+| vss | supply | 0 V | ground and substrate |
+
+The channel works over -20 to 85 C. In the testbenches `out` drives the clock pin of a sky130_fd_sc_hd__dfxtp_1 flip-flop, and the trim pins are driven through 10 kOhm.
+
+## Normal operation
+
+At rest the passive load, a long thick-oxide NMOS with its gate at vdd, holds the anode at 0 V, and the diode sits at breakdown plus vex. A photon starts an avalanche that charges the anode upward. When the anode crosses the sense stage's trip point (about 0.5 V at code 00), the busy latch sets and closes the PMOS pull-up, which drives the anode to vq. The diode then sits at or below breakdown, the avalanche current falls below the 100 uA latch current, and the avalanche stops. The passive load alone would also quench it, but more slowly, and the pull-up also keeps the diode off for the whole hold-off.
+
+Busy leaves the channel through the level shifter as `out`, and `out` gated by vq-good starts the timer (`hold`). The timer charges its capacitor array through a segment of a res_high_po string and compares it with a tap of the same string, so the hold-off depends on R·C and the tap ratio but not on vdd. When the comparator trips, the recovery latch clears busy, the pull-up opens, and a short rearm pulse turns on the NMOS reset, which pulls the anode back to 0 V. A replica of the reset, discharging a small gate capacitor from vq, times that pulse to 0.5 to 1.0 ns, so the pulse follows the reset's own strength over process, supply and temperature. The sense stage is blanked while rearm is high, so it starts from idle when the pulse ends. The dead time runs from onset to the anode being back within 5% of vex.
+
+![One photon at rest on the extracted channel](photon.png)
+
+The plot shows one photon at rest at tt with vex 3.0 V on the extracted channel, drawn by `make plots` from a fresh `signoff sim signoff/quaspad.toml photon --corner tt` run, whose revision is in its title. The left column is the onset and quench, the middle one the whole hold-off, and the right one the rearm pulse and the recharge. The avalanche current falls through 100 uA about 1.3 ns after onset, and the anode is back at rest about 38 ns after onset.
+
+The channel counts as a non-paralysable counter, whose count rate m at a photon rate n is close to n/(1 + n·τ) for a dead time τ. A photon that lands during the rearm pulse is counted once more when the pulse ends (see Special cases). The count-rate plot compares the model's count under Poisson arrivals with that law and with the transistors' count. It is drawn from doc/countrate.csv, which `make countrate` writes and which names its run in its first line.
+
+![Count rate against photon rate](countrate.png)
+
+## Trims
+
+Both trims are static. They may change only while the SPAD bias is off (see the readout logic below, which loads them).
+
+The dead-time trim switches capacitor units of the timer. The array has ten 206 fF MIM units, seven of them on at code 0. Code 1 adds dt0's unit, code 2 adds dt1's two, and dt2, which carries the weight -4, removes four. The dead time therefore steps by one unit, about 4 ns at tt, from code -4 to code 3.
+
+The threshold trim switches native pull-down legs of the first sense inverter. More legs lower the trip point. Three of the five legs are on at code 00, th0 high removes one and th1 high adds two.
+
+The figures below are from one `signoff sim signoff/quaspad.toml trims --corner tt` run at vex 3.0 V on the extracted channel, on revision f168a78. The threshold column is the anode voltage at which detect rises on a photon's fast edge, which lies above the slow-ramp trip point of the threshold row because of the stage's delay. Every code gave exactly one out edge, and both columns are in order (function_trims row, 0 errors).
+
+| dt2 dt1 dt0 | Code | Capacitor units | Dead time at tt |
+|---|---|---|---|
+| 100 | -4 | 3 | 21.91 ns |
+| 101 | -3 | 4 | 26.11 ns |
+| 110 | -2 | 5 | 30.21 ns |
+| 111 | -1 | 6 | 34.24 ns |
+| 000 | 0 | 7 | 38.37 ns |
+| 001 | 1 | 8 | 42.42 ns |
+| 010 | 2 | 9 | 46.42 ns |
+| 011 | 3 | 10 | 50.37 ns |
+
+| th1 th0 | Code | Legs on | Anode at detect, tt |
+|---|---|---|---|
+| 10 | -2 | 5 | 1310 mV |
+| 11 | -1 | 4 | 1390 mV |
+| 00 | 0 | 3 | 1502 mV |
+| 01 | 1 | 2 | 1682 mV |
+
+## Figures
+
+Each figure of the tables below comes from a sign-off run, at the corner of its column. The corners are those of the specification's locked limits: tt (1.8 V, vq 3.3 V, 27 C), slow (ss, high R and C, 1.62 V, vq 3.0 V, -20 C), fast (ff, low R and C, 1.98 V, vq 3.6 V, 85 C), slow_hot (as slow at 85 C) and fast_cold (as fast at -20 C). Rows that depend on the excess voltage are run at vex 1.5 and 3.0 V, and the mismatch rows take 30 samples with fixed seeds at the corners that their rows name.
+
+The last column says what each row simulates:
+- extracted channel: the drawn channel from build/layout, extracted with capacitance only, with the next stage's flip-flop from the kit's layout. These are the quench, release margin, rearm, dead-time, recharge, supply-current, counting, trim and power-up rows.
+- schematic sense: the sense stage's circuit with its own wire estimates, for the threshold rows.
+- model: the Python count-rate model, whose count is compared with the extracted channel's count.
+- counter RTL: the counter's self-checking bench and its reset test in Icarus.
+- counter routed layout: the counter after the kit's stock OpenROAD flow on sky130hd.
+
+The netlist column of spec/values.csv reads 'configured' for every row of the models configuration, whatever it simulates (a fault of the sign-off tool, listed in signoff/pending as netlist_column), so these sources are taken from the table in doc/datasheet_tables.py. The analog configuration's dead-time row reads 'layout' there.
+
+Two binding rows are unmet at slow_hot and are marked pending in the tables: quench_time and rearm_width. The stretch row for the shortest dead-time code is not met at slow_hot either. Special cases below explains all three. A row for which the run gave no figure is named under its table.
+
+<!-- figures begin: generated by doc/datasheet_tables.py -->
+
+The figure tables are generated here from the spec/values.csv of a sign-off run by doc/datasheet_tables.py (`make datasheet RUN=... REVISION=...`). No run has been entered yet.
+
+<!-- figures end -->
+
+![Dead time against corner](deadtime.png)
+
+The dead-time plot shows the untrimmed dead time at each corner for both excess voltages, against the window of the dead_time row. It is drawn by `make plots` from the same sign-off run as the tables, named in its title. The longest dead time is at slow_hot and the shortest at fast_cold, because the resistor and the fixed delays both slow down when hot.
+
+## Special cases
+
+### Supply sequencing
+
+The SPAD bias must be applied after vq is up and removed before vq goes down. With vq at 0 V and the diode biased, the anode clamps at about 0.6 V on the pull-up's drain diode, and the avalanche never quenches. It then holds a few hundred microamps (381 uA at tt with vex 3.0 V in a `signoff sim signoff/quaspad.toml powerup --corner tt` run on revision f168a78), which flows into the substrate. With vq off nothing on the chip can raise the anode, so no on-chip fix exists and this rule is a limit of the channel (design review, finding 8). The power-up bench records that case and judges nothing on it.
+
+vq and vdd themselves may come up in either order. Both latches are held clear until both supplies are good, and `out` idles low, so neither order gives a count (startup row). The testbenches apply the SPAD bias after both supplies are up.
+
+### Photon held in rearm
+
+A photon can land while rearm is pulling the anode down. The reset then carries the avalanche (about 300 uA at vex 1.5 V and 580 uA at 3.0 V in the crossings runs), the anode stays well under the trip point, and the avalanche cannot be quenched until rearm ends. When the pulse ends, the released sense sees the held avalanche as an ordinary rising anode, so the photon is counted once more and quenched as usual. The wait for the rest of the pulse adds directly to that photon's quench time.
+
+Two rows are unmet because of this, both at slow_hot on the extracted channel, and both stand in signoff/pending:
+- quench_time: a photon held by the reset takes 2.577 ns to quench at vex 3.0 V against the limit of 2.5 ns (2.403 ns at vex 1.5 V). Every other corner meets the row (2.464 ns at slow, at most 2.30 ns at tt, fast and fast_cold).
+- rearm_width: the rearm pulse lasts 1.117 ns against the project's limit of 1.0 ns.
+
+Both come from the spread of the rearm pulse, 1.57 times from fast_cold to slow_hot. Its short end is bound at fast_cold, where a photon held 0.5 ns after the anode falls through V_EX − RD·I_L must still land inside the pulse and has only 0.081 ns to spare at vex 1.5 V. Both ends would need a spread of 1.4 or less. Three recorded attempts on the extracted channel brought the held photon from 2.97 ns to 2.577 ns and stopped there. The crossings of the specification's ranges miss the same rows at ss with low R and C (2.637 ns and 1.097 ns), and the rearm width at tt, 85 C with vq 3.0 V (1.018 ns), in a run on revision 51630c0, made before the last two resizes of the control and the sense.
+
+### Shortest dead-time code
+
+The stretch row dead_time_short asks for 14 to 26 ns at code -4 and gates nothing. It reads 28.96 ns at slow_hot with vex 1.5 V and 16.85 ns at fast_cold in the CI run of revision a0d389d, so it is not met at slow_hot. Code -4 keeps three fixed capacitor units, and the fixed delays of the sense, control and rearm do not scale with them (design review, finding 29).
+
+### Anode dip after rearm
+
+On the schematic the anode dipped 85 to 97 mV below rest for about 0.15 ns after rearm fell, because the sense stage's charge dummy turns on one inverter later than the reset turns off. The dip has not been measured again on the extracted channel, where the recharge row judges the anode 5 ns after rearm rises. A dip of this kind shows in the right column of the photon plot.
+
+## Readout logic
+
+The counter `quaspad_counter` counts the pixel's out edges and is read and trimmed from a readout clock.
+
+- `out` clocks a 12-bit saturating counter. The count enable is captured in one flip-flop on out's rising edge, and the counter steps on out's falling edge only while that flip-flop is set.
+- The readout clock `clk` shifts the five trim bits (dt0 to dt2, th0 and th1) through a register that daisy-chains from pixel to pixel across an array.
+- `clk` also asserts and releases the counter's asynchronous clear while counting is disabled, and samples the frozen count.
+- The count may be sampled or cleared only after the longest dead time has passed since counting was disabled, so that an out pulse that was under way has ended.
+- The trims may be shifted only while the SPAD bias is off.
+
+## Source of the figures
+
+The tables between the markers above are written by doc/datasheet_tables.py from the spec/values.csv that `signoff run` leaves for each configuration. After a run of both configurations in signoff/, the tables and plots are brought up to date with
+
+```
+make datasheet plots RUN="name of the run" REVISION=abc1234
+```
+
+which reads build/signoff/quaspad/spec/values.csv and build/signoff/quaspad_channel/spec/values.csv (VALUES_MODELS and VALUES_CHANNEL override them). The script fails on a missing file, an unparsed line, a row or corner that the configuration does not hold, or a netlist column that contradicts its source table. `make plots` simulates the photon afresh and fails if doc/countrate.csv is missing. `make layout-plot` draws doc/layout.png from build/layout/quaspad_channel.gds with the Python named by PYTHON_EXE, which must have the klayout module. The trim, power-up and photon figures quoted in the text name their own runs.
