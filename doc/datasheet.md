@@ -24,13 +24,13 @@ The channel works over -20 to 85 C. In the testbenches `out` drives the clock pi
 
 At rest the passive load, a long thick-oxide NMOS with its gate at vdd, holds the anode at 0 V, and the diode sits at breakdown plus vex. A photon starts an avalanche that charges the anode upward. When the anode crosses the sense stage's trip point (about 0.5 V at code 00), the busy latch sets and closes the PMOS pull-up, which drives the anode to vq. The diode then sits at or below breakdown, the avalanche current falls below the 100 uA latch current, and the avalanche stops. The passive load alone would also quench it, but more slowly, and the pull-up also keeps the diode off for the whole hold-off.
 
-Busy leaves the channel through the level shifter as `out`, and `out` gated by vq-good starts the timer (`hold`). The timer charges its capacitor array through a segment of a res_high_po string and compares it with a tap of the same string, so the hold-off depends on R·C and the tap ratio but not on vdd. When the comparator trips, the recovery latch clears busy, the pull-up opens, and a short rearm pulse turns on the NMOS reset, which pulls the anode back to 0 V. A replica of the reset, discharging a small gate capacitor from vq, times that pulse to 0.5 to 1.0 ns, so the pulse follows the reset's own strength over process, supply and temperature. The sense stage is blanked while rearm is high, so it starts from idle when the pulse ends. The dead time runs from onset to the anode being back within 5% of vex.
+Busy leaves the channel through the level shifter as `out`, and `out` gated by vq-good starts the timer (`hold`). The timer charges its capacitor array through a segment of a res_high_po string and compares it with a tap of the same string, so the hold-off depends on R·C and the tap ratio but not on vdd. When the comparator trips, the recovery latch clears busy, the pull-up opens, and a short rearm pulse turns on the NMOS reset, which pulls the anode back to 0 V. A replica of the reset, discharging a small gate capacitor from vq, times that pulse, so the pulse follows the reset's own strength over process, supply and temperature. The project's limit for the pulse is 0.5 to 1.0 ns, which slow_hot misses (see Special cases). The sense stage is blanked while rearm is high, so it starts from idle when the pulse ends. The dead time runs from onset to the anode being back within 5% of vex.
 
 ![One photon at rest on the extracted channel](photon.png)
 
 The plot shows one photon at rest at tt with vex 3.0 V on the extracted channel, drawn by `make plots` from a fresh `signoff sim signoff/quaspad.toml photon --corner tt` run, whose revision is in its title. The left column is the onset and quench, the middle one the whole hold-off, and the right one the rearm pulse and the recharge. The avalanche current falls through 100 uA about 1.3 ns after onset, and the anode is back at rest about 38 ns after onset.
 
-The channel counts as a non-paralysable counter, whose count rate m at a photon rate n is close to n/(1 + n·τ) for a dead time τ. A photon that lands during the rearm pulse is counted once more when the pulse ends (see Special cases). The count-rate plot compares the model's count under Poisson arrivals with that law and with the transistors' count. It is drawn from doc/countrate.csv, which `make countrate` writes and which names its run in its first line.
+The channel counts as a non-paralysable counter, whose count rate m at a photon rate n is close to n/(1 + n·τ) for a dead time τ. A photon that lands during the rearm pulse is counted once more when the pulse ends (see Special cases). The count-rate plot compares the model's count under Poisson arrivals with that law and with the transistors' count. It is drawn from doc/countrate.csv, which `make countrate` writes, and its title carries that file's first line, which names the run.
 
 ![Count rate against photon rate](countrate.png)
 
@@ -85,7 +85,7 @@ The figure tables are generated here from the spec/values.csv of a sign-off run 
 
 ![Dead time against corner](deadtime.png)
 
-The dead-time plot shows the untrimmed dead time at each corner for both excess voltages, against the window of the dead_time row. It is drawn by `make plots` from the same sign-off run as the tables, named in its title. The longest dead time is at slow_hot and the shortest at fast_cold, because the resistor and the fixed delays both slow down when hot.
+The dead-time plot shows the untrimmed dead time at each corner for both excess voltages, against the window of the dead_time row. `make plots` draws it from the sign-off run named in its title. The longest dead time is at slow_hot and the shortest at fast_cold, because R·C and the fixed delays are largest at high R and C and both grow when hot.
 
 ## Special cases
 
@@ -100,7 +100,7 @@ vq and vdd themselves may come up in either order. Both latches are held clear u
 A photon can land while rearm is pulling the anode down. The reset then carries the avalanche (about 300 uA at vex 1.5 V and 580 uA at 3.0 V in the crossings runs), the anode stays well under the trip point, and the avalanche cannot be quenched until rearm ends. When the pulse ends, the released sense sees the held avalanche as an ordinary rising anode, so the photon is counted once more and quenched as usual. The wait for the rest of the pulse adds directly to that photon's quench time.
 
 Two rows are unmet because of this, both at slow_hot on the extracted channel, and both stand in signoff/pending:
-- quench_time: a photon held by the reset takes 2.577 ns to quench at vex 3.0 V against the limit of 2.5 ns (2.403 ns at vex 1.5 V). Every other corner meets the row (2.464 ns at slow, at most 2.30 ns at tt, fast and fast_cold).
+- quench_time: a photon held by the reset takes 2.577 ns to quench at vex 3.0 V against the limit of 2.5 ns (2.403 ns at vex 1.5 V). Every other corner meets the row (2.464 ns at slow, at most 2.30 ns at tt, fast and fast_cold). These figures are from the quench bench at each corner, as recorded in signoff/pending.
 - rearm_width: the rearm pulse lasts 1.117 ns against the project's limit of 1.0 ns.
 
 Both come from the spread of the rearm pulse, 1.57 times from fast_cold to slow_hot. Its short end is bound at fast_cold, where a photon held 0.5 ns after the anode falls through V_EX − RD·I_L must still land inside the pulse and has only 0.081 ns to spare at vex 1.5 V. Both ends would need a spread of 1.4 or less. Three recorded attempts on the extracted channel brought the held photon from 2.97 ns to 2.577 ns and stopped there. The crossings of the specification's ranges miss the same rows at ss with low R and C (2.637 ns and 1.097 ns), and the rearm width at tt, 85 C with vq 3.0 V (1.018 ns), in a run on revision 51630c0, made before the last two resizes of the control and the sense.
