@@ -1,4 +1,4 @@
-* quaspad counting: one out edge for each avalanche over a fixed photon pattern
+* quaspad counting: one out edge for each avalanche over a fixed photon pattern, and the pixel counter's count of them
 
 .include channel_rig.sp
 .include supplies.sp
@@ -19,10 +19,27 @@ xheld_light held_level since_rise rearm_done photon quaspad_held_light done=0 de
 xrest_light held_level since_fall rearm_done photon quaspad_rearmed_light done=2 delay_ns=20
 xrearmed_light held_level since_fall rearm_done photon quaspad_rearmed_light done=3 delay_ns=0.5
 
-.tran 5p 300n
+* pixel counter on out, in Icarus through d_cosim
+* The frame runs from the clk edge at 1 ns to the one at 301 ns and is sampled
+* 60 ns later. The count is then shifted out at 2 ns a bit to keep the run short.
+vclk_frame clk clk_shift pulse(0 {vdd} 1n 50p 50p 9.95n 20n 19)
+vclk_shift clk_shift 0 pulse(0 {vdd} 373n 50p 50p 0.95n 2n 12)
+vreset reset_n 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 0.5n 0 0.55n {vdd})
+venable enable 0 pwl(0 {vdd} 291n {vdd} 291.05n 0)
+vcount_shift count_shift 0 pwl(0 0 372n 0 372.05n {vdd})
+acounter_in [clk reset_n out enable count_shift] [clk_d reset_n_d out_d enable_d count_shift_d] counter_in
+acounter [clk_d reset_n_d out_d enable_d count_shift_d] [count_out_d] counter
+acounter_out [count_out_d] [count_out] counter_out
+.model counter_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+.model counter d_cosim simulation="ivlng" sim_args=["quaspad_counter_cosim.vvp"] delay=1p
+.model counter_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p
+
+.tran 5p 397n
 
 .control
-save v(monitor) v(out) v(xchannel.rearm) i(vvq)
+* d_cosim loads the compiled counter at run, so it is built here from rtl/
+shell iverilog -g2012 -o quaspad_counter_cosim.vvp $ROOT/tb/quaspad_counter_cosim.sv $ROOT/rtl/quaspad_counter.sv
+save v(monitor) v(out) v(xchannel.rearm) i(vvq) v(count_out)
 run
 let rearm_level = vq_now / 2
 
@@ -103,6 +120,15 @@ else
 end
 let count_errors = count_errors + quiet_edges
 
+* the counter's count against the avalanches
+let readout_signal = v(count_out)
+let readout_from = 372n
+let readout_step = 2n
+source bench/count_readout.ctl
+let counter_count = readout_count
+let counter_errors = readout_errors + abs(readout_count - avalanches)
+let count_errors = count_errors + counter_errors
+
 let i_vq_peak_ma = -vecmin(i(vvq)) * 1e3
-print avalanches out_edges quiet_edges i_vq_peak_ma count_errors
+print avalanches out_edges quiet_edges i_vq_peak_ma counter_count counter_errors count_errors
 .endc
