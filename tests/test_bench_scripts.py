@@ -47,13 +47,13 @@ def test_worse_takes_the_larger_in_both_orders():
     assert printed(text, "second_order") == 2.5
 
 
-def readout(deck, tmp_path, design=True):
+def readout(deck, tmp_path, design=True, timeout=60):
     if design:
         subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "quaspad_counter_cosim.vvp"),
                         "tb/quaspad_counter_cosim.sv", "rtl/quaspad_counter.sv"], cwd=ROOT, check=True)
     (tmp_path / ".spiceinit").write_text(f"set sourcepath = ( {ROOT} )\n")
     done = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=tmp_path, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True, timeout=timeout)
     text = done.stdout + done.stderr
     return printed(text, "readout_count"), printed(text, "readout_errors")
 
@@ -79,9 +79,10 @@ def test_counter_counts_its_frame_through_d_cosim(tmp_path):
 
 
 # Without its compiled design d_cosim sometimes hangs, which fails the run at its time limit.
+# The deck takes under a second with its design, so 20 s is past any honest run.
 def test_counter_missing_from_d_cosim_fails(tmp_path):
     try:
-        count, errors = readout("counter_cosim_known.sp", tmp_path, design=False)
+        count, errors = readout("counter_cosim_known.sp", tmp_path, design=False, timeout=20)
     except subprocess.TimeoutExpired:
         return
     assert errors > 0
