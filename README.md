@@ -64,13 +64,17 @@ The drawn channel is 11742 um2 and passes DRC and LVS (`signoff run signoff/quas
 
 ## Running it
 
-The kit (sky130A under `PDK_ROOT`), ngspice, Magic, Netgen, KLayout and the sign-off tool `signoff` must be on the machine. `signoff` is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The kit (sky130A under `PDK_ROOT`), ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (under `FLOW_HOME`) and the sign-off tool `signoff` must be on the machine, and Python 3.11 with numpy, matplotlib and pytest, which `.ci/run` installs. The counting bench compiles the counter in each run folder and runs it inside ngspice through d_cosim, which finds ngspice's installed Icarus library (ivlng) by name. `signoff` is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 ```
 make        # the channel counting photons at the typical corner, figures printed
 make layout # the blocks and the channel drawn by Magic into build/layout
 make test   # CI: script tests, the layout, then signoff run on every configuration in signoff/
+make flow   # the counter through the stock OpenROAD flow into build/flow, as the flow bench runs it
 make crossings  # outside CI: benches at the crossings of the ranges, into doc/crossings.md
+make countrate  # outside CI: the model's count-rate curve with transistor points, into doc/countrate.csv and .md
+make datasheet plots RUN="name of the run" REVISION=abc1234  # after a sign-off run: the datasheet's tables and plots
+make layout-plot  # doc/layout.png from build/layout, with the Python of $PYTHON_EXE (klayout module)
 ```
 
 `signoff run signoff/quaspad.toml` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints and which lists every unmet row and every part not built yet, with its reason.
@@ -80,12 +84,16 @@ make crossings  # outside CI: benches at the crossings of the ranges, into doc/c
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top `quaspad_channel.spice` |
-| bench/ | ngspice decks for the rows and the blocks, the SPAD bench model and the measurement scripts they source |
+| bench/ | ngspice decks for the rows and the blocks, the SPAD bench model and the measurement scripts they source; the command benches of the model (model_bench.py), the counter (logic.py) and its flow (flow.py), and the count-rate run (countrate.py) |
+| model/ | the count-rate model in Python: dead time from the block delays, threshold spread, and the count under Poisson arrivals with a non-paralysable dead time and the photon held in rearm |
+| rtl/ | the pixel counter `quaspad_counter` in SystemVerilog |
+| tb/ | its self-checking Icarus bench around a reference model, its reset test, and the d_cosim wrapper that the counting bench runs |
+| flow/ | the counter's stock OpenROAD flow on sky130hd (run.sh with its config.mk and constraint.sdc) and the per-corner slack report (slack.tcl) |
 | layout/ | one Magic Tcl script a block and `quaspad_channel.tcl` for the top cell, built into build/layout by `make layout` |
 | signoff/ | the sign-off configurations (every row on the extracted channel, and the drawn channel alone), the copies of the locked limits and the pending list |
-| tests/ | tests of the measurement scripts, with their input decks in tests/cases, and the planted faults in tests/faults |
-| doc/ | the design review table (design_review.rst), the design failures met so far with their causes and fixes (design_failures.md), and the crossings and mismatch runs (crossings.md, written by `make crossings`) |
+| tests/ | known-answer tests of the model and of the measurement and report scripts, with their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | the datasheet (datasheet.md, its tables written by datasheet_tables.py, its plots by plots.py and layout_plot.py), the count-rate run (countrate.md and countrate.csv, written by `make countrate`), the design review table (design_review.rst), the design failures met so far with their causes and fixes (design_failures.md), and the crossings and mismatch runs (crossings.md, written by `make crossings`) |
 
-Two faults are planted by the sign-off runs, each a patch applied to a copy: a sense pull-up drawn three times too wide in the circuit (tests/faults/sense_pullup_wide.patch, caught by the threshold_window row), and a timer switch gate joined to the wrong trim bit in the layout script (tests/faults/timer_switch_wrong_bit.patch, caught by LVS).
+Four faults are planted by the sign-off runs, each a patch applied to a copy: a sense pull-up drawn three times too wide in the circuit (tests/faults/sense_pullup_wide.patch, caught by the threshold_window row); the timer's second charging unit hung from the switch in place of the first in the circuit, which halves the R·C that the model takes from the block benches while the drawn channel keeps its own (tests/faults/timer_charge_unit_bypassed.patch, caught by the count_agreement row); a timer switch gate joined to the wrong trim bit in the layout script (tests/faults/timer_switch_wrong_bit.patch, caught by LVS); and the counter's enable taken on out's falling edge (tests/faults/enable_on_falling_edge.patch, caught by the logic_failures row).
 
 The SPAD is a bench model after the enhanced SPICE description (thesis 'Comparison of quenching circuits and SPADs', Vienna University of Technology, 2018, section 3.2.1) with RD 5 kOhm, 100 fF junction capacitance, a 100 fF anode load and a 100 uA latch current. A photon is a 1 mA, 100 ps current pulse into its trigger node.

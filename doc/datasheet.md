@@ -115,13 +115,25 @@ On the schematic the anode dipped 85 to 97 mV below rest for about 0.15 ns after
 
 ## Readout logic
 
-The counter `quaspad_counter` counts the pixel's out edges and is read and trimmed from a readout clock.
+The counter `quaspad_counter` (rtl/quaspad_counter.sv) counts the pixel's out edges and is read and trimmed from a readout clock. It is synthesised and routed by the kit's stock OpenROAD flow on sky130hd (`make flow`).
 
-- `out` clocks a 12-bit saturating counter. The count enable is captured in one flip-flop on out's rising edge, and the counter steps on out's falling edge only while that flip-flop is set.
-- The readout clock `clk` shifts the five trim bits (dt0 to dt2, th0 and th1) through a register that daisy-chains from pixel to pixel across an array.
-- `clk` also asserts and releases the counter's asynchronous clear while counting is disabled, and samples the frozen count.
-- The count may be sampled or cleared only after the longest dead time has passed since counting was disabled, so that an out pulse that was under way has ended.
-- The trims may be shifted only while the SPAD bias is off.
+| Pin | Direction | Clock | Function |
+|---|---|---|---|
+| out | input | its own | the channel's out: one rising edge for each quenched avalanche |
+| clk | input | its own | readout clock, 20 ns in the flow's constraints |
+| reset_n | input | asynchronous | clears every register and the count while low |
+| enable | input | clk | counting is allowed while high; counting starts only when the last frame's readout is done |
+| trim_shift, trim_in | input | clk | while trim_shift is high, each clk edge shifts trim_in into the trim register, dt0 first |
+| dt0, dt1, dt2, th0, th1 | output | clk | the static trims, wired to the channel's trim pins |
+| trim_out | output | clk | the bit shifted out of the trim register, for the next pixel's trim_in |
+| count_shift, count_in | input | clk | while count_shift is high, each clk edge shifts count_in into the readout register |
+| count_out | output | clk | the readout register's top bit, most significant bit of the count first, for the next pixel's count_in or the array's output |
+
+- `out` clocks a 12-bit counter that stops at 4095. The count enable is captured in one flip-flop on out's rising edge, and the counter steps on out's falling edge only while that flip-flop is set, so all twelve bits act on one settled value (design review, finding 15).
+- A frame: raise `enable`, and counting starts at the next clk edge. Drop `enable`; counting stops at the next clk edge. Three clk cycles (60 ns) later the frozen count is copied into the readout register, and one cycle after that the counter's asynchronous clear is asserted for one cycle and released, all from clk. The wait is longer than the longest dead time, 52 ns, so an out pulse that was under way when counting stopped has ended. A faster clk needs a larger SETTLE_CYCLES parameter. The next frame can start two cycles after the clear.
+- Readout: after the copy, hold `count_shift` high; each pixel's 12 bits leave on count_out, most significant first, followed by the bits of the pixel behind it in the chain.
+- Trims: shift five bits per pixel with `trim_shift` high, dt0 first, the last pixel's bits first. The trims may change only while the SPAD bias is off, when out is quiet; this is why they shift on clk and not on out (design review, finding 9).
+- The enable, trim and count chains are constrained against clk with a fifth of its period on each side for the wires between pixels; out and clk are declared asynchronous to each other, since the count crosses between them only while frozen.
 
 ## Source of the figures
 
