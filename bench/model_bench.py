@@ -38,7 +38,7 @@ SUPPLIES = {"vq", "vdd", "vss"}
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # As in the sign-off's own runs: the kit's native 5 V NMOS falls in a model bin
-# whose pdits is negative at 85 C on the ff corner, and ngspice's model check
+# whose pdits is negative on the ff process corner, and ngspice's model check
 # would stop the run there (ng_nomodcheck).
 SPICE_INIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 SIMULATOR_ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"

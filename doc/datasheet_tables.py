@@ -167,6 +167,23 @@ def limit_text(spec):
     return text
 
 
+SAMPLE = re.compile(r"sample \d+")
+
+
+def worst_of_samples(row_cells, spec):
+    """{(condition, corner): value} of one row's mismatch samples as one line a corner: the
+    sample farthest on the failing side, the largest under a lone maximum and the smallest
+    under a lone minimum. A two-sided or unbounded row has no single worst and raises."""
+    if (spec.get("max") is None) == (spec.get("min") is None):
+        raise TableError(f"row {spec['name']}: samples of a row with two limits or none have no single worst")
+    pick = max if spec.get("max") is not None else min
+    corners = {}
+    for (_, corner), value in row_cells.items():
+        corners.setdefault(corner, []).append(value)
+    condition = f"worst of {len({condition for condition, _ in row_cells})} samples"
+    return {(condition, corner): pick(values) for corner, values in corners.items()}
+
+
 def table(config, csv_paths, pending):
     """Markdown table of one configuration's figures, one line per row and condition."""
     specs, known_corners = read_limits(config)
@@ -206,9 +223,13 @@ def table(config, csv_paths, pending):
             missing.append(row)
             continue
         label = sources[row][0] + (" (pending)" if row in open_rows else "")
+        row_cells = {(condition, corner): cells[(name, condition, corner)]
+                     for (name, condition, corner) in cells if name == row}
+        if len(conditions) > 1 and all(SAMPLE.fullmatch(condition) for condition in conditions):
+            row_cells, conditions = worst_of_samples(row_cells, specs[row]), [f"worst of {len(conditions)} samples"]
         for condition in conditions:
             unit = f" {units[row]}" if units[row] else ""
-            figures = [number(cells[(row, condition, corner)]) + unit if (row, condition, corner) in cells else "" for corner in corners]
+            figures = [number(row_cells[(condition, corner)]) + unit if (condition, corner) in row_cells else "" for corner in corners]
             lines.append(f"| {label} | {condition} | {limit_text(specs[row])} | " + " | ".join(figures) + f" | {sources[row][1]} |")
     unknown = sorted(set(specs) - set(SOURCES))
     if unknown:

@@ -7,8 +7,8 @@ was reviewed again once it was built, this time with simulations of the
 schematic at the corners and at hot, low-supply crossings; findings 17 to 20
 come from that review. Each finding below gives the
 failing case, the fix taken and the bench, row or run that covers it. Findings
-marked *open* are covered by parts that are not built yet, and each of those
-parts stands in ``signoff/pending``. No limit was eased for any of them.
+that stay open are listed in ``signoff/pending`` with their reasons. No limit
+was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -78,14 +78,17 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
        drain diode and the avalanche never quenches.
      - documented limit
      - None on chip. The SPAD bias is applied after vq and removed before it.
-     - powerup bench records the avalanche current with vq off; *open*: the
-       datasheet's sequencing rule.
+     - powerup bench records the avalanche current with vq off (381 uA at tt,
+       vex 3.0 V, ``signoff sim`` on revision f168a78); doc/datasheet.md,
+       Special cases, Supply sequencing.
    * - 9
      - With out as the counter's only clock the trims can't shift while the bias
        is off, and a dark frame reads the old count.
      - serious
      - Readout clock for trims, clear and readout, and both clocks constrained.
-     - *open*: logic bench and flow slack rows.
+     - logic bench (a dark frame, and a trim load with out idle along a
+       two-pixel chain): 0 failures; flow slack rows with both clocks, 0.914 ns
+       at slow and 0.297 ns at fast (.ci/run on revision 9accf33).
    * - 10
      - At ff, 85 C, vdd 1.62 V and vq 3.0 V a fixed rearm pulse leaves the anode
        at 17% of vex after 5 ns.
@@ -115,7 +118,8 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
        corner.
      - minor
      - Default maximum step, only measured nodes saved, corners in parallel.
-     - *open*: model bench and CI wall time.
+     - model bench at five corners, 137 to 163 s a corner with two ngspice
+       runs at once; CI's whole run 1660 s (.ci/run on revision 9accf33).
    * - 15
      - The readout domain drops the count enable as out rises, so the 12
        counter flip-flops see it at different times and a count of 2047 reads
@@ -124,7 +128,10 @@ parts stands in ``signoff/pending``. No limit was eased for any of them.
      - The enable is captured in one flip-flop on out's rising edge and the
        counter steps on out's falling edge only when it is set. The count is
        sampled or cleared only after the longest dead time since disabling.
-     - *open*: logic bench (a disable that lands on an out edge).
+     - logic bench (a disable on out's rising edge, 1 ps either side, and
+       inside the busy time): 0 failures; the enable_on_falling_edge fault
+       gives 610. The counting bench counts through d_cosim, 0 errors at
+       every corner (.ci/run on revision 9accf33).
    * - 16
      - Found in simulation of the first cut. The ratioed sense stage releases
        detect about 0.7 ns after the anode falls through the trip point, so a

@@ -17,6 +17,7 @@ CONFIG = "signoff/quaspad.toml"
 VEX = ["1.5", "3.0"]
 SIZE = (8, 5)
 DPI = 100
+PLOTS = ["photon", "deadtime", "countrate"]
 COUNTRATE_HEADER = ["rate_mphoton_s", "model_mcount_s", "law_mcount_s", "transistor_mcount_s"]
 
 
@@ -214,7 +215,8 @@ def plot_countrate(source, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plots", nargs="*", default=["photon", "deadtime", "countrate"], choices=["photon", "deadtime", "countrate"])
+    # checked below, because argparse takes an empty list for one value outside choices
+    parser.add_argument("plots", nargs="*", help=f"any of {', '.join(PLOTS)}; all three when none is named")
     parser.add_argument("--values", nargs="+", default=[], metavar="CSV",
                         help="spec/values.csv of the sign-off run whose dead_time rows are drawn")
     parser.add_argument("--run", default="", help="name of that run, as the plot should quote it")
@@ -224,6 +226,10 @@ def main(argv=None):
 
     out = Path(args.out)
     try:
+        unknown = sorted(set(args.plots) - set(PLOTS))
+        if unknown:
+            raise PlotError(f"no plot named {', '.join(unknown)}; choose from {', '.join(PLOTS)}")
+        args.plots = args.plots or PLOTS
         if "deadtime" in args.plots and not (args.values and args.run):
             raise PlotError("the dead-time plot needs --values and --run from a sign-off run")
         if "photon" in args.plots:

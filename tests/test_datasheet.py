@@ -176,3 +176,27 @@ def test_waveform_columns_by_name(tmp_path):
     garbled.write_text((CASES / "datasheet_waveform.dat").read_text() + " 2.0e-09  3.3\n")
     with pytest.raises(plots.PlotError):
         plots.read_waveform(garbled)
+
+
+def test_no_plot_named_asks_for_all_three_and_fails_without_a_run(capsys):
+    # the dead-time plot is among the three, and it needs a sign-off run
+    assert plots.main([]) == 1
+    assert "needs --values and --run" in capsys.readouterr().err
+
+
+def test_an_unknown_plot_name_fails(capsys):
+    assert plots.main(["nokit_plot"]) == 1
+    assert "no plot named nokit_plot" in capsys.readouterr().err
+
+
+def test_mismatch_samples_fold_into_their_worst_in_both_orders():
+    cells = {("sample 1", "tt"): 0.0, ("sample 2", "tt"): 3.0, ("sample 3", "tt"): 1.0}
+    reordered = dict(reversed(list(cells.items())))
+    for given in (cells, reordered):
+        assert datasheet_tables.worst_of_samples(given, {"name": "errors", "max": 0}) == {("worst of 3 samples", "tt"): 3.0}
+        assert datasheet_tables.worst_of_samples(given, {"name": "margin", "min": 0.5}) == {("worst of 3 samples", "tt"): 0.0}
+
+
+def test_samples_of_a_two_sided_row_have_no_single_worst():
+    with pytest.raises(TableError):
+        datasheet_tables.worst_of_samples({("sample 1", "tt"): 1.0}, {"name": "window", "min": 0.3, "max": 0.8})

@@ -56,15 +56,17 @@ The channel rows run on the drawn channel (`make layout`), extracted with capaci
 | counting pattern, errors | 0 | 0 at every corner and vex | | extracted, .ci/run on revision a0d389d |
 | counting pattern, 30 mismatch samples (project row) | 0 in every sample | 0 | tt | extracted, .ci/run on revision a0d389d |
 | dead time at the shortest code (stretch row, gates nothing) | 14 to 26 ns | 16.85 to 28.96 ns, over 26 at slow_hot | slow_hot, vex 1.5 | extracted, .ci/run on revision a0d389d |
-| model against transistor count | at most 5% | not built yet | | |
-| logic bench and reset test | 0 failures, 0 unknowns | not built yet | | |
-| counter flow, violations and slack | 0, at least 0 ns | not built yet | | |
+| model against transistor count, 200 seeded arrivals at 10 Mphoton/s | at most 5% | 0% at tt, fast and fast_cold, 0.74% at slow_hot, 1.43% at slow (142 against 140) | slow | model against extracted channel, CI's .ci/run of 2026-12-23 on revision 9accf33 |
+| logic bench and reset test | 0 failures, 0 unknowns | 0 and 0 | | counter RTL in Icarus, CI's .ci/run of 2026-12-23 on revision 9accf33 |
+| counter flow: violations, worst slack at slow and fast Liberty with 5% derate | 0, at least 0 ns | 0 violations, 0.914 ns slow, 0.297 ns fast (hold) | fast, hold | stock OpenROAD flow on sky130hd, CI's .ci/run of 2026-12-23 on revision 9accf33 |
+
+The datasheet, doc/datasheet.md, describes the channel and its counter for their users and gives every row's figure at each corner, generated from CI's .ci/run of 2026-12-23 on revision 9accf33 (1660 s, SIGNOFF OPEN for signoff/quaspad.toml on the two rows in `signoff/pending`, SIGNOFF PASS for signoff/quaspad_channel.toml) by `make datasheet`, with the photon, dead-time and count-rate plots (`make plots`) and a picture of the drawn channel (`make layout-plot`). The counting bench also runs the counter through d_cosim, and its count equals the avalanches at every corner and vex in that run.
 
 The drawn channel is 11742 um2 and passes DRC and LVS (`signoff run signoff/quaspad_channel.toml`). On the extracted channel a photon held by the reset waits out the rest of the rearm pulse, which lasts 1.12 ns at slow_hot, so the held photon takes 2.58 ns there. The pulse spreads 1.57 times over the corners, and its short end is bound by the photon held 0.5 ns after the crossing, which lands only 0.08 ns before rearm ends at fast_cold. Three attempts are recorded in doc/design_failures.md; both rows stand in `signoff/pending` with their figures. The crossings of the ranges are in doc/crossings.md, run before the last two resizes (busy set stack and sense output inverter), and miss the same two rows at ss_low_rc and the rearm width at tt_hot_vq_low. The netlist column of spec/values.csv reads "configured" for signoff/quaspad.toml, which here means the channel extracted from build/layout, because the tool names no other netlist for a models configuration (listed in `signoff/pending`).
 
 ## Running it
 
-The kit (sky130A under `PDK_ROOT`), ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (under `FLOW_HOME`) and the sign-off tool `signoff` must be on the machine, and Python 3.11 with numpy, matplotlib and pytest, which `.ci/run` installs. The counting bench compiles the counter in each run folder and runs it inside ngspice through d_cosim, which finds ngspice's installed Icarus library (ivlng) by name. `signoff` is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The kit (sky130A under `PDK_ROOT`), ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (under `FLOW_HOME`) and the sign-off tool `signoff` must be on the machine, and Python 3.11 with numpy, matplotlib and pytest, which `.ci/run` installs. The model and its bench need numpy alone: the timer's R·C is read from a straight-line fit of the ramp's slope against its level, so scipy, which the specification lists for the model, is not used. The counting bench compiles the counter in each run folder and runs it inside ngspice through d_cosim, which finds ngspice's installed Icarus library (ivlng) by name. `signoff` is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 ```
 make        # the channel counting photons at the typical corner, figures printed

@@ -104,3 +104,7 @@ On the drawn channel the held photon took 2.97 ns to quench at slow_hot (2.18 ns
 ## Blocks sourced into one Magic session
 
 Sourcing every block script into one Magic session let a global variable of one script (rows) clash with another, and the top cell's GDS then lost the high-resistance poly marker of every timer resistor, so the extraction read them as generic poly. Every block now runs in a Magic process of its own and the top cell reads the blocks' GDS back as they were written. Contact areas in Magic hold the cut and its border, so the top cell's via2 and via3 areas are 0.28 and 0.32 um, and the metal2 pad of a via2 runs along its pin for the enclosure on two opposite edges.
+
+## Model bench stopped at the fast corners
+
+The first CI run of the model bench gave no count_agreement figure at fast and fast_cold: ngspice stopped both the anode-side block run and the 200-arrival run with "pdits is negative" from its BSIM4 model check, on the native 5 V NMOS of the sense stage. On the ff process corner, at 85 C and at -20 C alike, that device's model bin fails the check. The bench wrote its own .spiceinit in each run folder, which took the place of the one the sign-off's runs read, and that one sets ng_nomodcheck. The bench now sets ng_nomodcheck too, as the sign-off's own runs do. Rerun at fast_cold: 157 counts on the model and on the transistors (`signoff sim signoff/quaspad.toml model --corner fast_cold`).
