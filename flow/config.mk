@@ -18,4 +18,6 @@ export LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# repair hold to 0.1 ns at the flow's own corners, so that the slack rows,
+# read with one Liberty corner loaded at a time, keep a margin over zero
 export HOLD_SLACK_MARGIN = 0.1

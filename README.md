@@ -37,30 +37,30 @@ The SPAD bias must be applied after vq is up and removed before vq goes down. Wi
 
 ## Results
 
-The channel rows run on the drawn channel (`make layout`), extracted with capacitance only, and the threshold row on the sense schematic. Each figure below names its run, all made on 2026-12-23 with `signoff sim CONFIG BENCH --corner C` at the five corners of the locked limits: tt (1.8 V, vq 3.3 V, 27 C), slow (ss, high R and C, 1.62 V, vq 3.0 V, -20 C), fast (ff, low R and C, 1.98 V, vq 3.6 V, 85 C), slow_hot (as slow at 85 C) and fast_cold (as fast at -20 C), each at vex 1.5 and 3.0 V where the row depends on it. Rows with a single corner in the table were run only there while designing; CI's `signoff run` judges every row at every corner and leaves the values in build/signoff/NAME/spec/values.csv.
+The channel rows run on the drawn channel (`make layout`), extracted with capacitance only, and the threshold rows on the sense schematic. The corners are those of the locked limits: tt (1.8 V, vq 3.3 V, 27 C), slow (ss, high R and C, 1.62 V, vq 3.0 V, -20 C), fast (ff, low R and C, 1.98 V, vq 3.6 V, 85 C), slow_hot (as slow at 85 C) and fast_cold (as fast at -20 C), each at vex 1.5 and 3.0 V where the row depends on it. "CI 9accf33" in the last column is `.ci/run` of 2026-12-23 on revision 9accf33, whose build/signoff/NAME/spec/values.csv the datasheet's tables are generated from; `.ci/run` on revision aa44d59, which changed only the datasheet's scripts and the docs, gave the same figures. The mismatch rows at slow_hot and fast_cold come from doc/crossings.md.
 
 | Row | Limit | Result | Worst case | Netlist and run |
 |---|---|---|---|---|
-| quench time, onset to avalanche below 100 uA | at most 2.5 ns | 2.21 to 2.30 ns at tt, fast and fast_cold, 2.46 ns at slow, **2.58 ns at slow_hot, missed** | slow_hot, vex 3.0, photon held by the reset | extracted, `quench` at each corner |
-| rearm pulse (project row) | 0.5 to 1.0 ns | 0.71 to 0.93 ns, **1.12 ns at slow_hot, missed** | slow_hot | extracted, `quench` at each corner |
-| release margin under the trip point (project row) | at least 200 mV | 511 to 649 mV | slow_hot | extracted, `quench` at each corner |
-| dead time, untrimmed | 28 to 52 ns | 29.10 to 50.55 ns, geometric mean 38.35 ns | fast_cold vex 3.0, slow_hot vex 1.5 | extracted, `deadtime` in signoff/quaspad_channel.toml at slow_hot and fast_cold |
+| quench time, onset to avalanche below 100 uA | at most 2.5 ns | 1.79 to 2.30 ns at tt, fast and fast_cold, 2.46 ns at slow, **2.58 ns at slow_hot, missed** | slow_hot, vex 3.0, photon held by the reset | extracted, CI 9accf33 |
+| rearm pulse (project row) | 0.5 to 1.0 ns | 0.71 to 0.93 ns, **1.12 ns at slow_hot, missed** | slow_hot | extracted, CI 9accf33 |
+| release margin under the trip point (project row) | at least 200 mV | 511 to 649 mV | slow_hot | extracted, CI 9accf33 |
+| dead time, untrimmed | 28 to 52 ns | 29.10 to 50.55 ns, geometric mean 38.35 ns | fast_cold vex 3.0, slow_hot vex 1.5 | extracted, CI 9accf33 (both configurations) |
 | dead time, 30 mismatch samples | 28 to 52 ns | 28.62 to 50.81 ns | fast_cold, slow_hot | extracted, doc/crossings.md (revision 51630c0) |
-| dead-time mismatch, sigma over mean | at most 4% | 1.04% at slow_hot, 0.78% at fast_cold | slow_hot | extracted, doc/crossings.md (revision 51630c0) |
-| sense-threshold offset sigma | at most 25 mV | 5.57 mV | tt, 30 samples | schematic sense, `threshold` at tt |
-| sense trip point at code 00 (project row) | 300 to 800 mV | 520 mV | tt | schematic sense, `threshold` at tt |
-| anode recharge, 5 ns after reset starts | within 5% of vex | 0.17% at tt, 0.39% at slow_hot | slow_hot, vex 1.5 | extracted, `recharge` at tt and slow_hot |
-| supply current at 1 Mcount/s | at most 20 uA | 8.76 uA | tt | extracted, `power` at tt |
-| every trim code counts, in order | 0 errors | 0 | tt | extracted, `trims` at tt |
-| power-up in either supply order | 0 errors | 0 at every corner | | extracted, `powerup` at slow_hot and .ci/run on revision a0d389d |
-| counting pattern, errors | 0 | 0 at every corner and vex | | extracted, .ci/run on revision a0d389d |
-| counting pattern, 30 mismatch samples (project row) | 0 in every sample | 0 | tt | extracted, .ci/run on revision a0d389d |
-| dead time at the shortest code (stretch row, gates nothing) | 14 to 26 ns | 16.85 to 28.96 ns, over 26 at slow_hot | slow_hot, vex 1.5 | extracted, .ci/run on revision a0d389d |
-| model against transistor count, 200 seeded arrivals at 10 Mphoton/s | at most 5% | 0% at tt, fast and fast_cold, 0.74% at slow_hot, 1.43% at slow (142 against 140) | slow | model against extracted channel, CI's .ci/run of 2026-12-23 on revision 9accf33 |
-| logic bench and reset test | 0 failures, 0 unknowns | 0 and 0 | | counter RTL in Icarus, CI's .ci/run of 2026-12-23 on revision 9accf33 |
-| counter flow: violations, worst slack at slow and fast Liberty with 5% derate | 0, at least 0 ns | 0 violations, 0.914 ns slow, 0.297 ns fast (hold) | fast, hold | stock OpenROAD flow on sky130hd, CI's .ci/run of 2026-12-23 on revision 9accf33 |
+| dead-time mismatch, sigma over mean | at most 4% | 0.79% at tt; 1.04% at slow_hot, 0.78% at fast_cold | slow_hot | extracted, CI 9accf33 at tt; doc/crossings.md (revision 51630c0) at the other two |
+| sense-threshold offset sigma | at most 25 mV | 5.57 mV | tt, 30 samples | schematic sense, CI 9accf33 |
+| sense trip point at code 00 (project row) | 300 to 800 mV | 450 to 584 mV, 520 mV at tt | slow_hot | schematic sense, CI 9accf33 |
+| anode recharge, 5 ns after reset starts | within 5% of vex | 0.02 to 0.39% | slow_hot, vex 1.5 | extracted, CI 9accf33 |
+| supply current at 1 Mcount/s | at most 20 uA | 8.76 uA | tt | extracted, CI 9accf33 |
+| every trim code counts, in order | 0 errors | 0 | tt | extracted, CI 9accf33 |
+| power-up in either supply order | 0 errors | 0 at every corner | | extracted, CI 9accf33 |
+| counting pattern, errors, with the counter's count through d_cosim | 0 | 0 at every corner and vex | | extracted, CI 9accf33 |
+| counting pattern, 30 mismatch samples (project row) | 0 in every sample | 0 | tt | extracted, CI 9accf33 |
+| dead time at the shortest code (stretch row, gates nothing) | 14 to 26 ns | 16.85 to 28.96 ns, over 26 at slow and slow_hot | slow_hot, vex 1.5 | extracted, CI 9accf33 |
+| model against transistor count, 200 seeded arrivals at 10 Mphoton/s | at most 5% | 0% at tt, fast and fast_cold, 0.74% at slow_hot, 1.43% at slow (142 against 140) | slow | model against extracted channel, CI 9accf33 |
+| logic bench and reset test | 0 failures, 0 unknowns | 0 and 0 | | counter RTL in Icarus, CI 9accf33 |
+| counter flow: violations, worst slack at slow and fast Liberty with 5% derate | 0, at least 0 ns | 0 violations, 0.914 ns slow, 0.297 ns fast (hold) | fast, hold | stock OpenROAD flow on sky130hd, CI 9accf33 |
 
-The datasheet, doc/datasheet.md, describes the channel and its counter for their users and gives every row's figure at each corner, generated from CI's .ci/run of 2026-12-23 on revision 9accf33 (1660 s, SIGNOFF OPEN for signoff/quaspad.toml on the two rows in `signoff/pending`, SIGNOFF PASS for signoff/quaspad_channel.toml) by `make datasheet`, with the photon, dead-time and count-rate plots (`make plots`) and a picture of the drawn channel (`make layout-plot`). The counting bench also runs the counter through d_cosim, and its count equals the avalanches at every corner and vex in that run.
+The datasheet, doc/datasheet.md, describes the channel and its counter for their users and gives every row's figure at each corner, generated from CI 9accf33 (1660 s, SIGNOFF OPEN for signoff/quaspad.toml on the two rows in `signoff/pending`, SIGNOFF PASS for signoff/quaspad_channel.toml) by `make datasheet`, with the photon, dead-time and count-rate plots (`make plots`) and a picture of the drawn channel (`make layout-plot`). The counting bench also runs the counter through d_cosim, and its count equals the avalanches at every corner and vex in that run.
 
 The drawn channel is 11742 um2 and passes DRC and LVS (`signoff run signoff/quaspad_channel.toml`). On the extracted channel a photon held by the reset waits out the rest of the rearm pulse, which lasts 1.12 ns at slow_hot, so the held photon takes 2.58 ns there. The pulse spreads 1.57 times over the corners, and its short end is bound by the photon held 0.5 ns after the crossing, which lands only 0.08 ns before rearm ends at fast_cold. Three attempts are recorded in doc/design_failures.md; both rows stand in `signoff/pending` with their figures. The crossings of the ranges are in doc/crossings.md, run before the last two resizes (busy set stack and sense output inverter), and miss the same two rows at ss_low_rc and the rearm width at tt_hot_vq_low. The netlist column of spec/values.csv reads "configured" for signoff/quaspad.toml, which here means the channel extracted from build/layout, because the tool names no other netlist for a models configuration (listed in `signoff/pending`).
 

@@ -145,7 +145,7 @@ Both come from the spread of the rearm pulse, 1.57 times from fast_cold to slow_
 
 ### Shortest dead-time code
 
-The stretch row dead_time_short asks for 14 to 26 ns at code -4 and gates nothing. It reads 28.96 ns at slow_hot with vex 1.5 V and 16.85 ns at fast_cold in the CI run of revision a0d389d, so it is not met at slow_hot. Code -4 keeps three fixed capacitor units, and the fixed delays of the sense, control and rearm do not scale with them (design review, finding 29).
+The stretch row dead_time_short asks for 14 to 26 ns at code -4 and gates nothing. In the CI run of revision 9accf33 it reads 28.96 ns at slow_hot and 26.98 ns at slow, both with vex 1.5 V, and 16.85 ns at fast_cold, so it is not met at slow and slow_hot. Code -4 keeps three fixed capacitor units, and the fixed delays of the sense, control and rearm do not scale with them (design review, finding 29).
 
 ### Anode dip after rearm
 

@@ -108,3 +108,7 @@ Sourcing every block script into one Magic session let a global variable of one 
 ## Model bench stopped at the fast corners
 
 The first CI run of the model bench gave no count_agreement figure at fast and fast_cold: ngspice stopped both the anode-side block run and the 200-arrival run with "pdits is negative" from its BSIM4 model check, on the native 5 V NMOS of the sense stage. On the ff process corner, at 85 C and at -20 C alike, that device's model bin fails the check. The bench wrote its own .spiceinit in each run folder, which took the place of the one the sign-off's runs read, and that one sets ng_nomodcheck. The bench now sets ng_nomodcheck too, as the sign-off's own runs do. Rerun at fast_cold: 157 counts on the model and on the transistors (`signoff sim signoff/quaspad.toml model --corner fast_cold`).
+
+## Model bench under the planted timer fault
+
+With the timer's charging segment cut to one unit, the model bench stopped instead of reporting a figure, for two reasons. Its ramp fit took the first crossing of the ramp over the tap, and under the fault the ramp passes the tap just after hold rises, before the real crossing. And under a circuit fault the extraction names only the top cell's nets, so the bench's start condition on the recovery latch's inner node named a node that did not exist, and ngspice failed. The bench now takes the last crossing of the ramp over the tap before timeout rises, and leaves out that one start condition when the node is not named (it still fails if quench_n is missing). Under the fault it then reports 13.9% at tt in a patched copy, and CI finds the fault at every corner.
