@@ -9,11 +9,18 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: count
 
-# main job: the whole channel at the typical corner
-count:
-	signoff sim signoff/quaspad.toml counting --corner tt
-	signoff sim signoff/quaspad.toml deadtime --corner tt
-	signoff sim signoff/quaspad.toml quench --corner tt
+# main job: the whole channel at the typical corner, nominal only (CI runs the
+# mismatch samples). The three benches run side by side, each in its own run
+# folder, and every one must finish for the job to pass.
+COUNT_BENCHES := counting deadtime quench
+
+count: layout
+	@mkdir -p build
+	@pids=""; for bench in $(COUNT_BENCHES); do \
+	  signoff sim signoff/quaspad.toml $$bench --corner tt --samples 0 > build/count_$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(COUNT_BENCHES); do echo "== $$bench"; grep -E "^($$bench |row |Not a sign-off)" build/count_$$bench.log || { tail -5 build/count_$$bench.log; status=1; }; done; \
+	exit $$status
 
 test: unit layout signoff pending
 

@@ -12,15 +12,18 @@ ROOT = Path(__file__).resolve().parent.parent
 CROSSINGS = "bench/crossings.toml"
 SIGNOFF = "signoff/quaspad.toml"
 REPORT = ROOT / "doc" / "crossings.md"
+PRINTOUTS = ROOT / "build" / "crossings"
 
 # each block's shortest bench, then the channel rows that a crossing can move
 BENCHES = ["threshold", "block_anode", "block_timer", "block_control", "block_control_powerup",
-           "quench", "deadtime", "recharge", "counting"]
-MISMATCH = [("deadtime", "slow_hot", 30), ("deadtime", "fast_cold", 30)]
+           "quench", "deadtime", "deadtime_short", "recharge", "counting"]
+MISMATCH = [("deadtime", "slow_hot", 30), ("deadtime", "fast_cold", 30),
+            ("deadtime_short", "slow_hot", 30), ("deadtime_short", "fast_cold", 30)]
 WORKERS = 4
 
 FIGURES = re.compile(r"^(?P<bench>\w+) (?P<where>[\w.=, -]+?): (?P<values>\S.*)$")
 ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>.+)$")
+VERDICT = re.compile(r"^(?P<state>[^:]+): (?P<value>-?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?: (?P<unit>[^\s(;]+))? \(")
 
 
 def crossing_names(path):
@@ -55,10 +58,31 @@ def parse_output(text, bench):
     return figures, rows
 
 
+def summary_cell(verdict):
+    """The figure of one row verdict, with a miss marked.
+
+    'met: 2.33001 ns (at most 2.5) at ...' gives '2.330 ns'. A verdict that
+    carries no figure raises ValueError."""
+    found = VERDICT.match(verdict)
+    if not found:
+        raise ValueError(f"unreadable row verdict: {verdict}")
+    value = f"{float(found['value']):.4g}"
+    if found["unit"]:
+        value += " " + found["unit"]
+    if "missed" in found["state"]:
+        return f"**{value}, missed**"
+    if found["state"].strip() != "met":
+        return f"{value}, {found['state'].strip()}"
+    return value
+
+
 def simulate(config, bench, corner, samples):
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
+    PRINTOUTS.mkdir(parents=True, exist_ok=True)
+    printout = PRINTOUTS / f"{bench}_{corner}_{samples}.txt"
+    printout.write_text(text)
     shown = " ".join(command)
     try:
         figures, rows = parse_output(text, bench)
@@ -69,7 +93,7 @@ def simulate(config, bench, corner, samples):
         tail = " / ".join(text.strip().splitlines()[-3:])
         problem = f"{problem} (exit {done.returncode}): {tail}"
     return {"command": shown, "bench": bench, "corner": corner, "figures": figures,
-            "rows": rows, "problem": problem}
+            "rows": rows, "problem": problem, "printout": printout.relative_to(ROOT)}
 
 
 def run_bench(config, bench, corners, samples):
@@ -89,35 +113,67 @@ def cell(text):
     return text.replace("|", "/")
 
 
+def summary_table(corners, results, first_column):
+    """One line a corner, one column a row, each cell the row's figure.
+
+    A bench that did not run fills its rows' cells at that corner with 'did
+    not run', so a missing figure is never an empty cell."""
+    columns = []
+    for result in results:
+        for name, _ in result["rows"]:
+            if name not in columns:
+                columns.append(name)
+    failed_benches = {(result["corner"], result["bench"]) for result in results if result["problem"]}
+    row_bench = {name: result["bench"] for result in results for name, _ in result["rows"]}
+    lines = ["| " + first_column + " | " + " | ".join(columns) + " |",
+             "|---" * (len(columns) + 1) + "|"]
+    for corner in corners:
+        cells = []
+        for name in columns:
+            verdicts = [verdict for result in results if result["corner"] == corner
+                        for row, verdict in result["rows"] if row == name]
+            if verdicts:
+                try:
+                    cells.append(cell(summary_cell(verdicts[0])))
+                except ValueError:
+                    cells.append("as printed: " + cell(verdicts[0]))
+            elif (corner, row_bench[name]) in failed_benches:
+                cells.append("did not run")
+            else:
+                cells.append("no row here")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def command_line(result):
+    if result["problem"]:
+        status = f"did not run: {cell(result['problem'])}"
+    else:
+        status = f"{len(result['figures'])} figure lines, {len(result['rows'])} rows"
+    return f"| `{result['command']}` | {status} |"
+
+
 def write_report(crossings, results, mismatch, made_on):
     lines = ["# Crossings and mismatch runs", ""]
-    lines += [
-        "These runs cover the crossings of the specification's ranges that the five sign-off corners leave out,",
-        "and the dead time's mismatch at its two extreme corners. Every row of the sign-off configuration is",
-        "judged at each crossing by `signoff sim`, and its verdict is copied here as printed, misses too.",
-        f"The file was written by `make crossings` (bench/crossings.py) on revision {made_on}; the corners are",
-        "defined in bench/crossings.toml.",
-        "",
-    ]
-    lines += ["## Mismatch", "", "| Command | Figures | Rows |", "|---|---|---|"]
-    for result in mismatch:
-        lines.append(format_result(result))
+    lines += summary_table(crossings, results, "Crossing")
     lines += [""]
-    for corner in crossings:
-        lines += [f"## {corner}", "", "| Command | Figures | Rows |", "|---|---|---|"]
-        for result in results:
-            if result["corner"] == corner:
-                lines.append(format_result(result))
-        lines += [""]
+    lines += summary_table([f"{corner}" for corner in dict.fromkeys(r["corner"] for r in mismatch)],
+                           mismatch, "Corner, 30 mismatch samples")
+    lines += [
+        "",
+        "The first table gives each row of the sign-off configuration at the crossings of the specification's",
+        "ranges that the five sign-off corners leave out; the second gives the dead time at both codes with 30",
+        "mismatch samples at its two extreme corners. A missed row is marked, and each figure is the worst that",
+        "its row judged at that corner. The crossings are defined in bench/crossings.toml.",
+        f"The file was written by `make crossings` (bench/crossings.py) on revision {made_on}, from the",
+        "commands below. Their full printouts are left in build/crossings/ and are not kept here.",
+        "",
+        "| Command | Result |",
+        "|---|---|",
+    ]
+    lines += [command_line(result) for result in mismatch + results]
+    lines += [""]
     REPORT.write_text("\n".join(lines))
-
-
-def format_result(result):
-    if result["problem"]:
-        return f"| `{result['command']}` | did not run: {cell(result['problem'])} | |"
-    figures = "<br>".join(cell(f"{where}: {values}") for where, values in result["figures"])
-    rows = "<br>".join(cell(f"{name}: {verdict}") for name, verdict in result["rows"]) or "no row at this corner"
-    return f"| `{result['command']}` | {figures} | {rows} |"
 
 
 def main():

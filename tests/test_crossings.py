@@ -43,4 +43,37 @@ def test_missing_crossings_file_fails():
 
 def test_run_that_printed_nothing_is_reported_as_not_run():
     result = {"command": "signoff sim x quench", "figures": [], "rows": [], "problem": "no figure printed (exit 2)"}
-    assert "did not run" in crossings.format_result(result)
+    assert "did not run" in crossings.command_line(result)
+
+
+def test_met_row_gives_its_figure_and_unit():
+    assert crossings.summary_cell("met: 2.33001 ns (at most 2.5) at fast_hot_low vex=1.5; 2 values") == "2.33 ns"
+    assert crossings.summary_cell("met: 0 (at most 0) at tt vex=3.0") == "0"
+
+
+def test_missed_row_is_marked():
+    cell = crossings.summary_cell("missed: 2.63652 ns (at most 2.5) at ss_low_rc vex=3.0; 1 outside")
+    assert cell == "**2.637 ns, missed**"
+
+
+def test_garbled_verdict_fails():
+    with pytest.raises(ValueError):
+        crossings.summary_cell("met, somehow")
+
+
+def test_summary_has_a_line_a_crossing_and_a_column_a_row():
+    results = [
+        {"corner": "hot", "bench": "quench", "problem": None,
+         "rows": [("quench_time", "met: 2.2 ns (at most 2.5) at hot"),
+                  ("rearm_width", "missed: 1.1 ns (at least 0.5, at most 1) at hot")]},
+        {"corner": "cold", "bench": "quench", "problem": None,
+         "rows": [("quench_time", "missed: 2.6 ns (at most 2.5) at cold"),
+                  ("rearm_width", "met: 0.6 ns (at least 0.5, at most 1) at cold")]},
+        {"corner": "hot", "bench": "deadtime", "problem": None,
+         "rows": [("dead_time", "met: 40 ns (at least 28, at most 52) at hot")]},
+        {"corner": "cold", "bench": "deadtime", "problem": "no figure printed (exit 1)", "rows": []},
+    ]
+    lines = crossings.summary_table(["hot", "cold"], results, "Crossing")
+    assert lines[0] == "| Crossing | quench_time | rearm_width | dead_time |"
+    assert lines[2] == "| hot | 2.2 ns | **1.1 ns, missed** | 40 ns |"
+    assert lines[3] == "| cold | **2.6 ns, missed** | 0.6 ns | did not run |"
