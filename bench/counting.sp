@@ -5,19 +5,22 @@
 .include rearm_photon.sp
 .csparam vdd_now = {vdd}
 .csparam vq_now = {vq}
+.csparam vex_now = {vex}
 
 * photons at rest (5 ns) and inside the hold-off (25 ns)
 iphoton 0 photon pwl(0 0 5n 0 5.02n 1m 5.12n 1m 5.14n 0
 + 25n 0 25.02n 1m 25.12n 1m 25.14n 0)
 
-* the pattern follows the rearm pulses, so it holds for any dead time:
-* rearm 1 holds a photon 0.2 ns after the anode falls through V_EX - RD*I_L,
-* rearm 2 is followed by 20 ns with no photon and then a photon at rest,
-* rearm 3 by a photon 0.5 ns after it ends, just after re-arm,
-* and rearm 4 by no photon to the end of the run
-xheld_light held_level since_rise rearm_done photon quaspad_held_light done=0 delay_ns=0.2
-xrest_light held_level since_fall rearm_done photon quaspad_rearmed_light done=2 delay_ns=20
-xrearmed_light held_level since_fall rearm_done photon quaspad_rearmed_light done=3 delay_ns=0.5
+* The pattern follows the rearm pulses, so it holds for any dead time.
+* Rearm 1 is idle and measures the window W from the anode falling through
+* V_EX - RD*I_L to the end of rearm, and 20 ns with no photon follow it before
+* a photon at rest. Rearm 2 holds a photon 0.9*W after the crossing, rearm 3 is
+* followed by a photon 50 ps after it ends, just after re-arm, and rearm 4 by
+* no photon to the end of the run.
+xwindow held_level since_rise rearm_done window quaspad_window done=0
+xrest_light held_level since_fall rearm_done photon quaspad_rearmed_light done=1 delay_ns=20
+xheld_light held_level since_rise window rearm_done photon quaspad_held_light done=1 fraction=0.9
+xrearmed_light held_level since_fall rearm_done photon quaspad_rearmed_light done=3 delay_ns=0.05
 
 * pixel counter on out, in Icarus through d_cosim
 * The frame runs from the clk edge at 1 ns to the one at 301 ns and is sampled
@@ -39,7 +42,7 @@ acounter_out [count_out_d] [count_out] counter_out
 .control
 * d_cosim loads the compiled counter at run, so it is built here from rtl/
 shell iverilog -g2012 -o quaspad_counter_cosim.vvp $ROOT/tb/quaspad_counter_cosim.sv $ROOT/rtl/quaspad_counter.sv
-save v(monitor) v(out) v(xchannel.rearm) i(vvq) v(count_out)
+save v(monitor) v(anode) v(out) v(window) v(xchannel.rearm) i(vvq) v(count_out)
 run
 let rearm_level = vq_now / 2
 
@@ -79,35 +82,55 @@ if edge_count < 0.5
   echo "count error: the photon at rest gave no avalanche"
 end
 
-* the held photon must still carry the latch current when rearm 1 ends
+* the window that places the held photon, from the idle rearm 1
+let rearm_rise_1 = -1
 let rearm_end_1 = -1
+let crossing_1 = -1
+meas tran rearm_rise_1 when v(xchannel.rearm)=$&rearm_level rise=1
 meas tran rearm_end_1 when v(xchannel.rearm)=$&rearm_level fall=1
-if rearm_end_1 > 0
-  meas tran held_monitor find v(monitor) at=$&rearm_end_1
-  if held_monitor <= 0.1
+if rearm_rise_1 > 0 and rearm_end_1 > rearm_rise_1
+  let crossing_level = vex_now - 0.5
+  meas tran crossing_1 when v(anode)=$&crossing_level fall=1 td=$&rearm_rise_1
+  let window_at = rearm_end_1 + 1n
+  meas tran window_held find v(window) at=$&window_at
+  let window_ns = window_held
+  let window_measured_ns = (rearm_end_1 - crossing_1) * 1e9
+  print window_ns window_measured_ns
+  if abs(window_ns - window_measured_ns) >= 0.01
     let count_errors = count_errors + 1
-    echo "photon lost: the photon 0.2 ns into rearm 1 carried no more than 100 uA when rearm fell"
+    echo "count error: the light's window differs from the idle rearm's by 10 ps or more"
   end
 else
   let count_errors = count_errors + 1
-  echo "count error: rearm 1 never ended"
+  echo "count error: the idle rearm 1 never ended"
 end
 
-* no out edge in the 20 ns after rearm 2 and after rearm 4 to the end
+* the held photon must still carry the latch current when rearm 2 ends
 let rearm_end_2 = -1
-let rearm_end_4 = -1
 meas tran rearm_end_2 when v(xchannel.rearm)=$&rearm_level fall=2
+if rearm_end_2 > 0
+  meas tran held_monitor find v(monitor) at=$&rearm_end_2
+  if held_monitor <= 0.1
+    let count_errors = count_errors + 1
+    echo "photon lost: the photon 0.9*W into rearm 2 carried no more than 100 uA when rearm fell"
+  end
+else
+  let count_errors = count_errors + 1
+  echo "count error: rearm 2 never ended"
+end
+
+* no out edge in the 20 ns after rearm 1 and after rearm 4 to the end
+let rearm_end_4 = -1
 meas tran rearm_end_4 when v(xchannel.rearm)=$&rearm_level fall=4
 let edge_signal = v(out)
 let edge_level = vdd_now / 2
-if rearm_end_2 > 0
-  let edge_from = rearm_end_2
-  let edge_to = rearm_end_2 + 19.9n
+if rearm_end_1 > 0
+  let edge_from = rearm_end_1
+  let edge_to = rearm_end_1 + 19.9n
   source bench/edges.ctl
   let quiet_edges = edge_count
 else
   let quiet_edges = 1
-  echo "count error: rearm 2 never ended"
 end
 if rearm_end_4 > 0
   let edge_from = rearm_end_4

@@ -25,10 +25,20 @@ brearm_done 0 rearm_done i = time < 1n ? -v(rearm_done) : (v(held_level) < 0.5 ?
 crearm_done rearm_done 0 1p
 rrearm_done rearm_done 0 1g
 
-* a 0.1 ns photon delay_ns after held_level rises in the rearm that follows
-* done earlier ones
-.subckt quaspad_held_light held_level since_rise rearm_done photon done=0 delay_ns=0
-bphoton 0 photon i = 1m * (v(held_level) > 0.5 ? 1 : 0) * (abs(v(rearm_done) - {done}) < 0.5 ? 1 : 0) * (v(since_rise) >= {delay_ns} ? 1 : 0) * (v(since_rise) < {delay_ns + 0.1} ? 1 : 0)
+* window: since_rise copied while held_level is high in the rearm that follows
+* done earlier ones and kept after it, which is that rearm's time from the
+* crossing to its end, 1 V per ns. It is cleared for the first nanosecond, as
+* the rearm count is.
+.subckt quaspad_window held_level since_rise rearm_done window done=0
+bwindow 0 window i = time < 1n ? -v(window) : ((v(held_level) > 0.5 && abs(v(rearm_done) - {done}) < 0.5) ? v(since_rise) - v(window) : 0)
+cwindow window 0 1p
+rwindow window 0 1g
+.ends quaspad_window
+
+* a 0.1 ns photon fraction * window after held_level rises in the rearm that
+* follows done earlier ones
+.subckt quaspad_held_light held_level since_rise window rearm_done photon done=1 fraction=0
+bphoton 0 photon i = 1m * (v(held_level) > 0.5 ? 1 : 0) * (abs(v(rearm_done) - {done}) < 0.5 ? 1 : 0) * (v(since_rise) >= {fraction} * v(window) ? 1 : 0) * (v(since_rise) < {fraction} * v(window) + 0.1 ? 1 : 0)
 .ends quaspad_held_light
 
 * a 0.1 ns photon delay_ns after the end of rearm number done
