@@ -112,3 +112,16 @@ The first CI run of the model bench gave no count_agreement figure at fast and f
 ## Model bench under the planted timer fault
 
 With the timer's charging segment cut to one unit, the model bench stopped instead of reporting a figure, for two reasons. Its ramp fit took the first crossing of the ramp over the tap, and under the fault the ramp passes the tap just after hold rises, before the real crossing. And under a circuit fault the extraction names only the top cell's nets, so the bench's start condition on the recovery latch's inner node named a node that did not exist, and ngspice failed. The bench now takes the last crossing of the ramp over the tap before timeout rises, and leaves out that one start condition when the node is not named (it still fails if quench_n is missing). Under the fault it then reports 13.9% at tt in a patched copy, and CI finds the fault at every corner.
+
+## Quench bench bound by fixed photon delays
+
+The quench bench held photons 0, 0.2 and 0.5 ns after the anode fell through V_EX − RD·I_L during rearm, and failed unless each still carried 100 uA when rearm fell. A fixed delay tells where a photon lands in the pulse at one corner only. At fast_cold the 0.5 ns photon landed 0.081 ns before rearm ended, so the bench itself ruled out a pulse short enough for slow_hot. The bench now measures the window W from that crossing to the end of rearm on an idle rearm early in the run, inside the simulation, and places the held photons 0, W/2 and 0.9·W after the crossing in the next three rearms. One more photon lands 50 ps after a later idle rearm ends and must give exactly one avalanche and one out edge. The rearm width and the release margin come from the first idle rearm, and the counting bench places its held photon at 0.9·W in the same way.
+
+On the extracted channel of revision fcc73ff, with the benches of revision 6b2f20b, `signoff sim signoff/quaspad.toml quench --corner slow_hot --samples 0` still misses the quench row at 2.577 ns, and the worst case is still the photon at the crossing. The quench time of a held photon splits at the end of rearm into the rearm still running after the crossing and the response once rearm ends.
+
+| vex | W | at the crossing | W/2 | 0.9·W | at rest | 50 ps after rearm | rearm after the crossing | response |
+|---|---|---|---|---|---|---|---|---|
+| 3.0 V | 1.040 ns | 2.577 ns | 2.059 ns | 1.654 ns | 1.520 ns | 1.582 ns | 1.042 ns | 1.536 ns |
+| 1.5 V | 0.908 ns | 2.404 ns | 1.953 ns | 1.601 ns | 1.557 ns | 1.557 ns | 0.910 ns | 1.494 ns |
+
+The response waits for the recovery latch. In the same run the timer's timeout cleared (shift_b falling through vq/2) 0.36 ns after rearm fell, recovery_n rose 0.95 ns after it and recovery fell 1.47 to 1.49 ns after it, for every held photon at both vex. The idle rearm lasted 1.115 ns, with a release margin of 511 mV.
