@@ -71,15 +71,15 @@ xrecovery_hold1 recovery_n recovery recovery_b vss sky130_fd_pr__nfet_g5v0d10v5 
 xrecovery_hold2 recovery_b supply_ok recovery_c vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 xrecovery_hold3 recovery_c done_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 xrecovery_hold4 recovery_c shift_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-xrecovery_end1 recovery_d shift_b vq vq sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ release edge into about 25 fF
-xrecovery_end2 recovery_n done_n recovery_d vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same, smaller to keep done_n fast
+xrecovery_end1 recovery_d shift_b vq vq sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ release edge into about 25 fF of wire and the busy and arm gates
+xrecovery_end2 recovery_n done_n recovery_d vq sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same, on the release path from done_n
 xrecovery_up1 recovery_n recovery recovery_d vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ idle hold only
 xrecovery_up2 recovery_n supply_ok recovery_d vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-on clear
 xrecovery_up3 recovery_e busy vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ completes the gate, static only
 xrecovery_up4 recovery_n recovery recovery_e vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
 xrecovery_up5 recovery_n supply_ok recovery_e vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
-xrecovery_inv_p recovery recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light, off the timed paths
-xrecovery_inv_n recovery recovery_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ same
+xrecovery_inv_p recovery recovery_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts the timer's clearing
+xrecovery_inv_n recovery recovery_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ recovery's fall is the release edge
 
 * quench_n confirmed high
 * The weak NMOS puts the trip point high, so the pull-up is off before rearm
@@ -111,7 +111,7 @@ xreplica_cap vss replica vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as
 * pull-up is on only while armed, and done sits near 1 V until the trip, so
 * only the inverter below reads it. Its output turns on a second pull-up,
 * which makes the trip regenerative.
-xdetect_p done arm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ratioed against the pair below
+xdetect_p done arm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ ratioed against the pair below, sets the pulse width
 xdetect_boost done done_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ positive feedback
 xdetect_n done replica detect_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ wide, so the trip stays near two thresholds
 xdetect_diode detect_mid detect_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ half the width, which lifts the trip to about 2.25 V
@@ -129,11 +129,18 @@ xrearm_p rearm rearm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.7
 xrearm_n rearm rearm_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16 $ fall edge, the timed end of the pulse
 
 * hold gate, vdd side
-* hold = out and not vq_low
+* hold = out and not vq_low, and forced low while recovery is high
 xout_inv_p out_n out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small load on out
 xout_inv_n out_n out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
 xhold_p1 hold_a out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.04 ps=4.04 $ 10 fF timer input
 xhold_p2 hold vq_low hold_a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.04 ps=4.04 $ same
 xhold_n1 hold out_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ clears the timer while rearm runs, about 16 fF of drawn wire and the timer's hold gates
 xhold_n2 hold vq_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
+* early timer clear
+* Recovery pulls hold low at once, ahead of busy, the shifter and out, so
+* timeout and shift_b have cleared before the rearm pulse ends and the recovery
+* latch releases on done_n alone. It overrides the hold pull-ups for the few
+* hundred ps until out falls.
+xhold_clear hold recovery vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ beats the two 1.68 um hold pull-ups in series
 .ends
