@@ -3,11 +3,11 @@
 # device sizes in um, as in the circuit file (blank_w is one finger)
 set clamp_w 4
 set clamp_l 0.9
-set load_w 0.42
+set load_w 0.84
 set load_l 0.5
-set native_w 1.1
+set native_w 2.2
 set native_l 1
-set switch_w 2
+set switch_w 4
 set switch_l 0.5
 set th0p_w 0.42
 set th0p_l 0.15
@@ -114,7 +114,9 @@ set legs {0 1 3 4 2}
 foreach leg $legs position {0 1 2 3 4} {
     set leg_x($leg) [expr {$blank_x + $blank_half + 295 + $nL + 163 + $position * $pitch}]
 }
-set out_x [expr {$leg_x(2) + $pitch / 2 + $pL + 258}]
+# The output PMOS comes down beside the legs' top, and its well's diffusion
+# keeps 0.76 um from leg 2's guard ring (diff/tap.20).
+set out_x [expr {$leg_x(2) + $pitch / 2 + $pL + 330}]
 # The thin th0 inverter sits 0.825 um clear of any thick diffusion.
 set th0_x [expr {$out_x + $oL + 192 + 205 + $tpL + 196}]
 set width [expr {$th0_x + $tpL + 396}]
@@ -132,17 +134,19 @@ set input_bottom [expr {$native_top + 32}]
 set first_bottom [expr {$input_bottom + 146}]
 set well_bottom [expr {$native_y + $nW + 162 + 200}]
 set load_y [expr {$well_bottom + $lW + 262}]
-set outp_y [expr {$well_bottom + $pW + 262}]
-set outn_y [expr {$native_y + $nW - $oW}]
+# The output inverter hangs from the switch row, not from the legs, so the
+# 2.2 um legs leave the block's height as it was.
+set outn_y [expr {$pad_top + 235 + $oW}]
+set outp_y [expr {$outn_y + $oW + 624 + $pW}]
 set th0n_y [expr {$tnW + 179}]
 set th0p_y [expr {$th0n_y + $tnW + 226 + $tpW + 184}]
 set vq_bottom [expr {max($outp_y + $pW, $load_y + $lW) + 36 + 108}]
 set vdd_bottom [expr {$vq_bottom + $rail + 40}]
 set height [expr {$vdd_bottom + $rail}]
 
-# The dummy shares its bottom with the switches and the blanking NMOS abuts it,
-# so their guard rings merge.
-set dummy_y [expr {$switch_y - $sW + $dW}]
+# The dummy's pads start 2 um under the switch pads' top, clear above the anode
+# strip, and the blanking NMOS abuts it, so their guard rings merge.
+set dummy_y [expr {$pad_top + 31 - 400 + $dW}]
 set blank_inv_n_y [expr {$dummy_y + $dW + $inW + 324}]
 # The pair stays where a 3 um output PMOS put it, so the rearm and rearm_n
 # wiring under it keeps its spacing; its sources reach up to the vq rail.
