@@ -38,15 +38,15 @@ set device(recovery_hold1)  {nfet_g5v0d10v5 1 0.5 1}
 set device(recovery_hold2)  {nfet_g5v0d10v5 1 0.5 1}
 set device(recovery_hold3)  {nfet_g5v0d10v5 1 0.5 1}
 set device(recovery_hold4)  {nfet_g5v0d10v5 1 0.5 1}
-set device(recovery_end1)   {pfet_g5v0d10v5 6 0.5 1}
-set device(recovery_end2)   {pfet_g5v0d10v5 4 0.5 1}
+set device(recovery_end1)   {pfet_g5v0d10v5 10 0.5 2}
+set device(recovery_end2)   {pfet_g5v0d10v5 8 0.5 2}
 set device(recovery_up1)    {pfet_g5v0d10v5 1 0.5 1}
 set device(recovery_up2)    {pfet_g5v0d10v5 1 0.5 1}
 set device(recovery_up3)    {pfet_g5v0d10v5 1 0.5 1}
 set device(recovery_up4)    {pfet_g5v0d10v5 1 0.5 1}
 set device(recovery_up5)    {pfet_g5v0d10v5 1 0.5 1}
-set device(recovery_inv_p)  {pfet_g5v0d10v5 1 0.5 1}
-set device(recovery_inv_n)  {nfet_g5v0d10v5 0.5 0.5 1}
+set device(recovery_inv_p)  {pfet_g5v0d10v5 2 0.5 1}
+set device(recovery_inv_n)  {nfet_g5v0d10v5 3 0.5 1}
 set device(seen_p)          {pfet_g5v0d10v5 4 0.5 1}
 set device(seen_n)          {nfet_g5v0d10v5 0.84 0.5 1}
 set device(arm_p1)          {pfet_g5v0d10v5 4 0.5 1}
@@ -58,7 +58,7 @@ set device(arm_inv_n)       {nfet_g5v0d10v5 1 0.5 1}
 set device(replica_pre)     {pfet_g5v0d10v5 1 0.5 1}
 set device(replica)         {nfet_g5v0d10v5 0.7 0.5 1}
 set device(replica_cap)     {nfet_g5v0d10v5 2 4 1}
-set device(detect_p)        {pfet_g5v0d10v5 2 0.5 1}
+set device(detect_p)        {pfet_g5v0d10v5 3.3 0.5 1}
 set device(detect_boost)    {pfet_g5v0d10v5 2 0.5 1}
 set device(detect_n)        {nfet_g5v0d10v5 16 0.5 2}
 set device(detect_diode)    {nfet_g5v0d10v5 8 0.5 2}
@@ -77,6 +77,7 @@ set device(hold_p1)         {pfet_01v8 1.68 0.15 1}
 set device(hold_p2)         {pfet_01v8 1.68 0.15 1}
 set device(hold_n1)         {nfet_01v8 1.26 0.15 1}
 set device(hold_n2)         {nfet_01v8 0.42 0.15 1}
+set device(hold_clear)      {nfet_g5v0d10v5 2 0.5 1}
 
 # rows, left to right: device and its left pad, gate and right pad nets
 # (two-finger devices: outer pads, gate, middle pad)
@@ -85,6 +86,10 @@ set device(hold_n2)         {nfet_01v8 0.42 0.15 1}
 # stretch of row n1, the NMOS under the long absent_p. The 12 um busy_n4 sits
 # under absent_p too, past the ends of done and done_n, where no track of the
 # NMOS side passes over it. arm_p2 comes before arm_p1, so arm ends short of the set stack.
+# hold_clear sits left of the 4 um shift NMOS, which the recovery track can't
+# cross, and hold runs from it to the vdd side on a PMOS-side track over them.
+# recovery_end1 and recovery_end2 are drawn as two fingers, which LVS merges
+# into the circuit's single devices.
 set rows(n1) {
     gap 430
     arm_inv_n       {vss arm arm_n}
@@ -138,6 +143,7 @@ set rows(n2) {
     recovery_hold3  {recovery_c done_n vss}
     recovery_hold4  {vss shift_b recovery_c}
     timeout_q_n     {vss shift_a timeout_q}
+    hold_clear      {vss recovery hold}
     shift_n1        {vss timeout shift_a}
     shift_n2        {vss timeout_n shift_b}
     gap 200
@@ -153,15 +159,15 @@ set rows(p2) {
     shift_p1        {vq shift_b shift_a}
     shift_p2        {vq shift_a shift_b}
     ok_p            {vq vdd_missing supply_ok}
-    recovery_up2    {recovery_d supply_ok recovery_n}
-    recovery_end2   {recovery_n done_n recovery_d}
+    recovery_up2    {recovery_n supply_ok recovery_d}
+    recovery_end2   {recovery_d done_n recovery_n}
     recovery_up1    {recovery_d recovery recovery_n}
     recovery_up4    {recovery_n recovery recovery_e}
     recovery_up5    {recovery_e supply_ok recovery_n}
     recovery_up3    {vq busy recovery_e}
     recovery_inv_p  {vq recovery_n recovery}
     timeout_q_p     {vq shift_a timeout_q}
-    gap 590
+    gap 1020
     good_pv         {vdd vq vq_sense}
     good_pk         {vq_sense vq_good vdd}
     gap 548
@@ -180,6 +186,9 @@ set offset(absent_p) 1280
 set offset(good_n1) 1950
 set offset(good_n2) 1950
 set offset(good_pk) 550
+
+# Over the vq_low gate of hold_n2 below, clear of the hold column beside it.
+set offset(hold_p2) -110
 
 # Moved left, clear of the arm column from arm_p2 above.
 set offset(arm_n1) -60
@@ -221,7 +230,7 @@ set tracks(a) {
 }
 set tracks(b) {
     out_n           {n 5}
-    hold            {n 2}
+    hold            {p 8}
     recovery_c      {n 2}
     vq_low          {n 4}
     recovery_d      {n 6}
@@ -257,8 +266,8 @@ set columns {
     supply_ok    riser {busy_p4 133}
     done_n       riser {arm_p1 208}
     recovery     riser {busy_inv_p -180}
-    vdd_missing  riser {absent_p 1089}
-    vq_low       riser {absent_p 457}
+    vdd_missing  riser {absent_p 1519}
+    vq_low       riser {absent_p 887}
     vdd          vdd   {right -65}
     hold         top   {hold_p2 92}
     timeout      top   {good_inv1_p -92}
@@ -467,7 +476,7 @@ proc connect {channel net x y {reach ""}} {
 }
 
 # Via from a pad onto metal2 at its channel end, returns the metal2 column
-# and where it starts. which is left, right, middle or outer.
+# and where it starts. which is left, right, middle, outer or outer_left.
 proc pad_via {name which} {
     global placed
     set g $placed($name)
@@ -493,6 +502,11 @@ proc pad_via {name which} {
             set x0 [expr {$xc + $pitch - 23}]
             set x1 [expr {$x + 32}]
         }
+        outer_left {
+            set x [expr {$xc - $pitch - 13}]
+            set x0 [expr {$x - 32}]
+            set x1 [expr {$xc - $pitch + 23}]
+        }
     }
     if {$dir > 0} {
         set top [expr {$yc + $hw - $pad}]
@@ -510,7 +524,7 @@ proc gate_via {name} {
     global placed offset
     set g $placed($name)
     dict with g {}
-    if {$fingers > 1} {
+    if {$fingers > 1 && ![info exists offset($name)]} {
         set x [expr {$xc - ($pitch / 2 + $hl + 75)}]
     } else {
         set x [expr {$xc + ([info exists offset($name)] ? $offset($name) : 0)}]
@@ -521,8 +535,8 @@ proc gate_via {name} {
     paint_box via1 [expr {$x - 26}] [expr {min($y, $y1)}] [expr {$x + 26}] [expr {max($y, $y1)}]
     if {$fingers > 1} {
         set y1 [expr {$y + 46 * $dir}]
-        paint_box metal1 [expr {$x - 32}] [expr {min($y, $y1)}] \
-            [expr {$xc + $pitch / 2 + $gate_half}] [expr {max($y, $y1)}]
+        paint_box metal1 [expr {min($x - 32, $xc - $pitch / 2 - $gate_half)}] [expr {min($y, $y1)}] \
+            [expr {max($x + 32, $xc + $pitch / 2 + $gate_half)}] [expr {max($y, $y1)}]
     } elseif {abs($x - $xc) + 32 > $gate_half} {
         # via moved past the end of a short gate strip, which is extended to it
         set y1 [expr {$y + 46 * $dir}]
@@ -570,7 +584,8 @@ proc wire_row {row channel} {
         set strapped 0
         if {$previous ne ""} {
             set p $placed($previous)
-            set joined [lindex [dict get $p nets] 2]
+            # a two-finger neighbour ends on its outer net
+            set joined [lindex [dict get $p nets] [expr {[dict get $p fingers] % 2 ? 2 : 0}]]
             set gap [expr {[dict get $g xc] - [dict get $g half_x] - [dict get $p xc] - [dict get $p half_x]}]
             set touching [expr {$gap >= 0 && $gap <= 4}]
             if {$touching && $joined eq $left && $left ne $rail} {
@@ -611,7 +626,7 @@ proc wire_row {row channel} {
             if {$left eq $rail} {
                 rail_pad $name [lindex $pads 0]
                 rail_pad $name [lindex $pads end]
-            } else {
+            } elseif {$dir > 0} {
                 set yc [dict get $g yc]
                 set hw [dict get $g hw]
                 set y [expr {$yc - $dir * ($hw + [dict get $g pad])}]
@@ -623,6 +638,17 @@ proc wire_row {row channel} {
                     [expr {[lindex $pads end] + 23}] [expr {max($y - 58 * $dir, $y - 28 * $dir)}]
                 if {$left in $routed} {
                     lassign [pad_via $name outer] column y reach
+                    connect $channel $left $column $y $reach
+                }
+            } else {
+                # A PMOS row has no room for the bar under its rail, so the
+                # outer pads meet on their track, or through a strap on the left.
+                set outer [list outer]
+                if {!$strapped} {
+                    lappend outer outer_left
+                }
+                foreach which $outer {
+                    lassign [pad_via $name $which] column y reach
                     connect $channel $left $column $y $reach
                 }
             }
@@ -689,16 +715,19 @@ proc column_x {reference} {
 set rail 96
 set margin 300
 
-# Row p1 starts 0.79 um left of the others, because rearm_nand_p1 (two
-# fingers) is that much wider than the device below it, and the rest of the
-# row must stay over the columns of row n1.
-set p1_start [expr {$margin - 158}]
+# Row p2 starts 1.58 um left of the others, because its two-finger release
+# PMOS are that much wider than one finger, and the devices after them must
+# stay over the recovery latch's columns in row n2. Row p1 starts 0.79 um left
+# of row n1, because rearm_nand_p1 (two fingers) is that much wider than the
+# device below it, and the rest of the row must stay over the columns of row n1.
+set start [expr {$margin + 316}]
+set p1_start [expr {$start - 158}]
 set bottom 66
 set p1 [expr {$bottom + $pair_height(a)}]
 set n2 [expr {$p1 + 210}]
 set p2 [expr {$n2 + $pair_height(b)}]
-set end [expr {max([place_row n1 $margin $bottom 1], [place_row p1 $p1_start $p1 -1], \
-    [place_row n2 $margin $n2 1], [place_row p2 $margin $p2 -1])}]
+set end [expr {max([place_row n1 $start $bottom 1], [place_row p1 $p1_start $p1 -1], \
+    [place_row n2 $start $n2 1], [place_row p2 $margin $p2 -1])}]
 set width [expr {$end + 253}]
 set vdd_bottom [expr {$p2 + 76}]
 set height [expr {$vdd_bottom + $rail}]
