@@ -112,3 +112,16 @@ The first CI run of the model bench gave no count_agreement figure at fast and f
 ## Model bench under the planted timer fault
 
 With the timer's charging segment cut to one unit, the model bench stopped instead of reporting a figure, for two reasons. Its ramp fit took the first crossing of the ramp over the tap, and under the fault the ramp passes the tap just after hold rises, before the real crossing. And under a circuit fault the extraction names only the top cell's nets, so the bench's start condition on the recovery latch's inner node named a node that did not exist, and ngspice failed. The bench now takes the last crossing of the ramp over the tap before timeout rises, and leaves out that one start condition when the node is not named (it still fails if quench_n is missing). Under the fault it then reports 13.9% at tt in a patched copy, and CI finds the fault at every corner.
+
+## Blocks redrawn at the doubled sense legs and the early timer clear
+
+Drawing the new sizes of the sense and control into the old scripts failed in six places. The first five were found by DRC and LVS of the block alone, the last by listing where the script's metal2 columns overlap.
+
+- The 4 um leg switches now reach as low as the clamp, and the charge dummy, which was placed from the switches' bottom, slid 2 um down across the anode strip. Its gate lost rearm_n (LVS) and its pads broke met2.2. The dummy is now placed from the switch pads' top, where it was before.
+- The 2.2 um legs lifted the output inverter, which stood on their well, and with it the block by 1.1 um, which would have moved the control and the timer. The inverter now hangs from the switch row, so the height stays, and its PMOS well moved 0.36 um right to keep 0.76 um from leg 2's guard ring (diff/tap.20).
+- The two-finger release PMOS made row p2 1.58 um longer, and the devices after them no longer sat over the recovery latch's columns in row n2. Two pairs of columns merged (recovery with supply_ok, recovery_n with recovery), which DRC does not report and LVS does, and two more pairs came too close (met2.2). Rows n1, p1 and n2 now start 1.58 um further right.
+- A two-finger PMOS with a signal net on its outer pads had its joining bar 0.125 um under the vq rail (met1.2). Each outer pad of such a device now gets its own column, or a strap from its left neighbour.
+- The recovery track, run on to hold_clear past the 4 um shift NMOS, crossed their gate contacts (met1.2). hold_clear now sits left of them, and hold runs from it to the vdd side on a PMOS-side track.
+- On that track, hold's column from hold_n2 ran over the vq_low gate column of hold_p2 above it, a short. hold_p2's gate via moved 0.55 um left, over hold_n2's own vq_low gate.
+
+The wire that this adds to the timed nets was read from Magic's capacitance extraction (`extract all`, `ext2spice cthresh 0`) of the control block alone, drawn on revisions 53af949 and a5012a9: recovery carries 17.0 fF of wire against 13.9 fF before, and hold 7.1 fF against 3.7 fF.
