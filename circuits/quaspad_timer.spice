@@ -5,18 +5,18 @@
 * 50 nA/um when off at ff and 85 C.
 
 * hold inverter
-* drives about 70 fF of switch gates within 0.2 ns
+* drives about 65 fF of switch gates within 0.2 ns
 xhold_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 
-* charging segment, two units of 29.7 um, about 29 kOhm
+* charging segment, two units of 35.3 um, about 34 kOhm
 * The unit length centres the extracted dead time between its limits, about
-* 1 ns per um at the geometric mean of slow_hot and fast_cold. The layout
+* 0.9 ns per um at the geometric mean of slow_hot and fast_cold. The layout
 * script draws the same length (charge_length).
 * 200 Ohm on at tt and 250 Ohm at slow, under 1% of the segment
 xcharge_switch charge_top hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=10 ad=2.9 as=3.48 pd=25.8 ps=30.96
-xcharge1 charge_top charge_mid vss sky130_fd_pr__res_high_po_0p69 l=29.7
-xcharge2 charge_mid ramp vss sky130_fd_pr__res_high_po_0p69 l=29.7
+xcharge1 charge_top charge_mid vss sky130_fd_pr__res_high_po_0p69 l=35.3
+xcharge2 charge_mid ramp vss sky130_fd_pr__res_high_po_0p69 l=35.3
 
 * tap string, six units over six, k = 1/2
 * Unit of 16.6 kOhm at tt, 24 um2 each, so the segment matches to 0.33%. The
@@ -37,9 +37,10 @@ xlower4 lower3 lower4 vss sky130_fd_pr__res_high_po_0p69 l=34
 xlower5 lower4 lower5 vss sky130_fd_pr__res_high_po_0p69 l=34
 xlower6 lower5 vss vss sky130_fd_pr__res_high_po_0p69 l=34
 
-* capacitor array, ten 10 um units of 206 fF
-* Seven units at code 0 is the fewest that keep binary steps of whole units
-* and put code -4 near half the hold-off.
+* capacitor array, nine 10 um units of 206 fF
+* Six units at code 0 and two at code -4 put the shortest code at a third of
+* the untrimmed capacitance, which with the fixed part of the dead time centres
+* both codes in their windows. The tenth drawn unit is a dummy tied to vss.
 * c0 is the top plate, so the bottom plates carry the switches
 xunit1 ramp bottom1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xunit2 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -50,22 +51,20 @@ xunit6 ramp bottom6 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xunit7 ramp bottom7 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xunit8 ramp bottom8 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xunit9 ramp bottom9 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xunit10 ramp bottom10 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * bottom-plate switches
-* Every unit gets the same switch, the fixed three with the gate at vdd, so
+* Every unit gets the same switch, the fixed two with the gate at vdd, so
 * each unit sees the same series resistance.
 * 250 Ohm on at slow, 60 ps with its unit
 xbottom1 bottom1 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 xbottom2 bottom2 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-xbottom3 bottom3 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xbottom3 bottom3 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 xbottom4 bottom4 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 xbottom5 bottom5 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 xbottom6 bottom6 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-xbottom7 bottom7 dt2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xbottom7 bottom7 dt1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 xbottom8 bottom8 dt1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-xbottom9 bottom9 dt1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-xbottom10 bottom10 dt0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xbottom9 bottom9 dt0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 
 * dt2 carries the weight -4, so its four units are on while dt2 is low
 * minimum size, static
@@ -73,8 +72,9 @@ xdt2_n dt2_b dt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xdt2_p dt2_b dt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * discharge switch
-* 60 Ohm on at slow, so 2.3 pF (code 3) is below 1% within 1.5 ns
-xdischarge ramp hold_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8
+* A second hold-off 1.5 ns after the first runs 0.12 ns short at slow_hot
+* (0.6 ns at w=8). No wider, because its drain loads the ramp at every code.
+xdischarge ramp hold_b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=15.48 ps=20.64
 
 * tail bias, on only during hold
 * 135 kOhm, 7 uA at tt, settled well before the shortest trip
@@ -97,11 +97,13 @@ xtail4 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xtail5 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* 4 um2 each for an offset near 3.9 mV sigma, 0.2 ns of hold-off
+* 2 um2 each for an offset near 5.5 mV sigma, 0.3 ns of hold-off. A larger
+* gate loads the ramp, and its channel charge, released as the ramp nears the
+* tap, lifts the tap through the string's 50 kOhm and delays the trip.
 * Low-threshold devices, because with the tap at 0.81 V (slow) a standard
 * pair leaves the tail in triode at 15 uA.
-xpair_tap mirror tap tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
-xpair_ramp trip_n ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
+xpair_tap mirror tap tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
+xpair_ramp trip_n ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 
 * mirror load
 * small gates keep the mirror pole well under the comparator delay

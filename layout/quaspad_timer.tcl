@@ -3,7 +3,7 @@
 namespace eval timer {
 
 # charging unit length in um, which the circuit file repeats
-variable charge_length 29.7
+variable charge_length 35.3
 
 variable parking 0
 variable written
@@ -281,10 +281,10 @@ set long {l 0.5 guard 1 botc 0 viagb 100}
 mos bias_off $nfet 1.4 $nband w 0.42 nf 1 botc 0 {*}$short
 mos tail $nfet 5.7 $nband w 2 nf 5 {*}$long
 mos bias_diode $nfet 10.09 $nband w 2 nf 1 {*}$long
-mos pair_tap ${nfet}_lvt 14.085 $nband w 2 nf 4 {*}$long
-mos pair_ramp ${nfet}_lvt 19.265 $nband w 2 nf 4 {*}$long
+mos pair_tap ${nfet}_lvt 14.085 $nband w 2 nf 2 {*}$long
+mos pair_ramp ${nfet}_lvt 19.265 $nband w 2 nf 2 {*}$long
 mos hold_n $nfet 23.4 $nband w 2 nf 1 botc 0 {*}$short
-mos discharge $nfet 27.95 $nband w 2 nf 8 {*}$short
+mos discharge $nfet 27.5 $nband w 2 nf 6 {*}$short
 mos dt2_n $nfet 41.47 $nband w 0.42 nf 1 botc 0 {*}$short
 foreach {name width x} {sharpen_n 0.42 32.3 gate_n2 0.84 51.5 gate_n1 0.84 54.5 drive_n 0.84 63.0} {
     mos $name $nfet $x $nband w $width nf 1 botc 0 {*}$short
@@ -292,11 +292,11 @@ foreach {name width x} {sharpen_n 0.42 32.3 gate_n2 0.84 51.5 gate_n1 0.84 54.5 
 
 # bottom-plate switches: unit, column, row and the x of its wire
 set switches {
-    9 1 1 35.2   10 1 2 38.2
-    6 2 1 45.74   4 2 2 48.74
+    8 1 1 35.2   9 1 2 38.2
+    5 2 1 45.74   3 2 2 48.74
     2 3 1 57.28   1 3 2 60.28
-    7 4 1 68.82   5 4 2 71.82
-    3 5 1 80.36   8 5 2 83.36
+    6 4 1 68.82   4 4 2 71.82
+    7 5 2 83.36
 }
 foreach {unit column row x} $switches {
     mos bottom$unit $nfet $x $nband w 2 nf 2 {*}$short
@@ -325,7 +325,7 @@ foreach name [array names ring] {
 
 # Unused gate pads of the alternating devices are stretched away from the
 # diffusion, because alone they are under the metal1 minimum area.
-foreach name {discharge bottom1 bottom2 bottom3 bottom4 bottom5 bottom6 bottom7 bottom8 bottom9 bottom10} {
+foreach name {discharge bottom1 bottom2 bottom3 bottom4 bottom5 bottom6 bottom7 bottom8 bottom9} {
     foreach p $bottom_pads($name) { lassign $p x1 y1 x2 y2; rect metal1 $x1 [expr {$y1 - 0.07}] $x2 $y2 }
 }
 foreach name {divider_switch charge_switch hold_p} {
@@ -361,16 +361,16 @@ via1 0.6 $t0
 
 # tail, input pair and mirror
 tier tail {1 3 5} $lo_n
-tier pair_tap {0 2 4} $lo_n
-tier pair_ramp {0 2 4} $lo_n
-rect metal2 [centre tail 1] [expr {$lo_n - 0.16}] [centre pair_ramp 4] [expr {$lo_n + 0.16}]
-tier pair_tap {1 3} $hi_n
+tier pair_tap {0 2} $lo_n
+tier pair_ramp {0 2} $lo_n
+rect metal2 [centre tail 1] [expr {$lo_n - 0.16}] [centre pair_ramp 2] [expr {$lo_n + 0.16}]
+tier pair_tap {1} $hi_n
 riser [centre pair_tap 1] $hi_n $t2
 via1 [centre pair_tap 1] $t2
 set y [gate pair_tap top 12.04]
 riser 12.04 $y $t1
 via1 12.04 $t1
-tier pair_ramp {1 3} $hi_n
+tier pair_ramp {1} $hi_n
 riser [centre pair_ramp 1] $hi_n $t3
 via1 [centre pair_ramp 1] $t3
 set y [gate pair_ramp top 22.0]
@@ -425,12 +425,12 @@ via1 43.5 $t2
 set y [gate discharge top 25.565 1]
 riser 25.565 $y $t0
 via1 25.565 $t0
-tier discharge {0 2 4 6 8} $lo_n
+tier discharge {0 2 4 6} $lo_n
 via1 25.565 $lo_n
 rect metal2 25.565 [expr {$lo_n - 0.16}] [centre discharge 0] [expr {$lo_n + 0.16}]
 rect metal1 25.405 [lindex $ring(discharge) 1] 25.725 $lo_n
-tier discharge {1 3 5 7} $hi_n
-rect metal2 [centre discharge 7] [expr {$hi_n - 0.16}] 30.11 [expr {$hi_n + 0.16}]
+tier discharge {1 3 5} $hi_n
+rect metal2 [centre discharge 5] [expr {$hi_n - 0.16}] 30.11 [expr {$hi_n + 0.16}]
 foreach {name x drain} {divider_switch 4.725 1 charge_switch 9.825 5} {
     set y [gate $name bottom $x 1]
     riser $x $t0 $y
@@ -474,7 +474,7 @@ via1 40.1 $t1
 track $t1 40.1 40.785
 
 # bottom-plate switches and their gates
-set gate_net {1 vdd 2 vdd 3 vdd 4 dt2_b 5 dt2_b 6 dt2_b 7 dt2_b 8 dt1 9 dt1 10 dt0}
+set gate_net {1 vdd 2 vdd 3 dt2_b 4 dt2_b 5 dt2_b 6 dt2_b 7 dt1 8 dt1 9 dt0}
 array set gate_track [list dt2_b $t1 dt1 $t3 dt0 $t1]
 foreach {unit column row x} $switches {
     set name bottom$unit
@@ -611,17 +611,24 @@ set x [exit_down bar14 $exits]
 riser $x $t1 $exits
 via1 $x $t1
 
-# MIM array: seven columns by four rows, the ten units in the middle two rows
-# with the seven fixed ones at the centre, and a ring of dummies.
+# MIM array: seven columns by four rows, the nine units and one dummy in the
+# middle two rows with the two fixed ones at the centre, and a ring of dummies.
 # The top-plate contact of a unit is a band across its middle, a fifth of its
 # height, because Magic also counts metal4 over metal3 inside the capm, which
 # the MIM model already holds (about 8 fF a unit at full cover).
 set columns {3.66 12.2 23.74 35.28 46.82 58.36 66.9}
 set rows {3.66 13.66 25.2 35.2}
-set units {1 1 9  2 1 6  3 1 2  4 1 7  5 1 3  1 2 10  2 2 4  3 2 1  4 2 5  5 2 8}
+set units {1 1 8  2 1 5  3 1 2  4 1 6  1 2 9  2 2 3  3 2 1  4 2 4  5 2 7}
 foreach {column row unit} $units {
     mim unit$unit [expr {$ax + [lindex $columns $column]}] [expr {$ay + [lindex $rows $row]}] 10 10 [expr {$row == 1 ? "s" : "n"}] ccov 20
 }
+
+# The tenth unit is drawn like the others but kept off the ramp: its contact
+# band is strapped to its own bottom plate, which goes to vss below.
+set inner_x [expr {$ax + [lindex $columns 5]}]
+set inner_y [expr {$ay + [lindex $rows 1]}]
+mim dummy_inner $inner_x $inner_y 10 10 s ccov 20
+rect metal4 [expr {$inner_x - 0.5}] [expr {$inner_y - 6.64}] [expr {$inner_x + 0.5}] $inner_y
 for {set column 0} {$column < 7} {incr column} {
     for {set row 0} {$row < 4} {incr row} {
         if {$column >= 1 && $column <= 5 && ($row == 1 || $row == 2)} continue
@@ -660,7 +667,7 @@ via1 30.475 $vss_line
 # column gaps, brought out between the lower-left dummies and down through metal3
 foreach row {1 2} {
     set y [expr {$ay + [lindex $rows $row]}]
-    rect metal4 [expr {$ax + ($row == 1 ? 6.25 : 7.395)}] [expr {$y - 0.965}] [expr {$ax + 63.165}] [expr {$y + 0.965}]
+    rect metal4 [expr {$ax + ($row == 1 ? 6.25 : 7.395)}] [expr {$y - 0.965}] [expr {$ax + ($row == 1 ? 51.625 : 63.165)}] [expr {$y + 0.965}]
 }
 foreach x {29.51 41.05} {
     rect metal4 [expr {$ax + $x - 0.3}] [expr {$ay + [lindex $rows 1]}] [expr {$ax + $x + 0.3}] [expr {$ay + [lindex $rows 2]}]
@@ -677,6 +684,10 @@ foreach {unit column row x} $switches {
     via2 $x $y
     riser $x $nband $y
 }
+# inner dummy's bottom plate to the vss rail
+via2 80.36 [expr {$ay + 8.66 - 0.57}]
+riser 80.36 0.4 [expr {$ay + 8.66 - 0.57}]
+via1 80.36 0.4
 
 }
 
