@@ -29,7 +29,7 @@ cwire_timeout timeout 0 3f
 .tran 10p 130n
 
 .control
-save v(hold) v(timeout) i(vvdd)
+save v(hold) v(timeout) v(xdut.hold_b) v(xdut.ramp) v(xdut.tap) i(vvdd)
 run
 let half = vdd_now / 2
 
@@ -40,12 +40,30 @@ meas tran hold_up2 when v(hold)=$&half rise=2 > /dev/null
 meas tran timeout_up1 when v(timeout)=$&half rise=1 td=$&hold_up1 > /dev/null
 meas tran timeout_up2 when v(timeout)=$&half rise=1 td=$&hold_up2 > /dev/null
 meas tran i_hold avg i(vvdd) from=$&hold_up1 to=$&hold_down1 > /dev/null
+
+* parts of the first hold-off: switches, ramp to the tap, comparator
+* The ramp can lead the tap for a moment as the switches close, so the
+* crossing is looked for from 1 ns after the switches.
+meas tran switches_on1 when v(xdut.hold_b)=$&half fall=1 td=$&hold_up1 > /dev/null
+let gap = v(xdut.ramp) - v(xdut.tap)
+let search_from = switches_on1 + 1n
+meas tran crossing1 when gap=0 rise=1 td=$&search_from > /dev/null
+meas tran v_tap find v(xdut.tap) at=$&crossing1 > /dev/null
 meas tran i_idle avg i(vvdd) from=4n to=4.9n > /dev/null
 
 * A timeout that only comes with the second hold must not pass as the first.
 if timeout_up1 < hold_down1
   let t_holdoff_ns = (timeout_up1 - hold_up1) * 1e9
   print t_holdoff_ns
+  if crossing1 < timeout_up1
+    let t_switches_ns = (switches_on1 - hold_up1) * 1e9
+    let t_ramp_ns = (crossing1 - switches_on1) * 1e9
+    let t_comparator_ns = (timeout_up1 - crossing1) * 1e9
+    let v_tap_mv = v_tap * 1e3
+    print t_switches_ns t_ramp_ns t_comparator_ns v_tap_mv
+  else
+    echo "error: the ramp passed the tap only after timeout"
+  end
 else
   echo "error: no timeout during the first hold"
 end
