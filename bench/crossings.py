@@ -16,7 +16,8 @@ REPORT = ROOT / "doc" / "crossings.md"
 # each block's shortest bench, then the channel rows that a crossing can move
 BENCHES = ["threshold", "block_anode", "block_timer", "block_control", "block_control_powerup",
            "quench", "deadtime", "recharge", "counting"]
-MISMATCH = [("deadtime", "slow_hot", 30), ("deadtime", "fast_cold", 30)]
+MISMATCH = [("deadtime", "slow_hot", 30), ("deadtime", "fast_cold", 30),
+            ("deadtime_short", "slow_hot", 30), ("deadtime_short", "fast_cold", 30)]
 WORKERS = 4
 
 FIGURES = re.compile(r"^(?P<bench>\w+) (?P<where>[\w.=, -]+?): (?P<values>\S.*)$")
