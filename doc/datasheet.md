@@ -38,22 +38,22 @@ The channel counts as a non-paralysable counter, whose count rate m at a photon 
 
 Both trims are static. They may change only while the SPAD bias is off (see the readout logic below, which loads them).
 
-The dead-time trim switches capacitor units of the timer. The array has ten 206 fF MIM units, seven of them on at code 0. Code 1 adds dt0's unit, code 2 adds dt1's two, and dt2, which carries the weight -4, removes four. The dead time therefore steps by one unit, about 4 ns at tt, from code -4 to code 3.
+The dead-time trim switches capacitor units of the timer. The array draws ten 206 fF MIM units, of which nine switch onto the ramp and the tenth is a dummy tied to vss. Two units are always on, six are on at code 0, code 1 adds dt0's unit, code 2 adds dt1's two, and dt2, which carries the weight -4, removes four. The dead time therefore steps by one unit, about 4.8 ns at tt, from code -4 (two units) to code 3 (nine units).
 
 The threshold trim switches native pull-down legs of the first sense inverter. More legs lower the trip point. Three of the five legs are on at code 00, th0 high removes one and th1 high adds two.
 
-The figures below are from one `signoff sim signoff/quaspad.toml trims --corner tt` run at vex 3.0 V on the extracted channel, on revision f168a78. The threshold column is the anode voltage at which detect rises on a photon's fast edge, which lies above the slow-ramp trip point of the threshold row because of the stage's delay. Every code gave exactly one out edge, and both columns are in order (function_trims row, 0 errors).
+The figures below are from one `signoff sim signoff/quaspad.toml trims --corner tt` run at vex 3.0 V on the extracted channel, on revision bf31173. The threshold column is the anode voltage at which detect rises on a photon's fast edge, which lies above the slow-ramp trip point of the threshold row because of the stage's delay. Every code gave exactly one out edge, and both columns are in order (function_trims row, 0 errors).
 
 | dt2 dt1 dt0 | Code | Capacitor units | Dead time at tt |
 |---|---|---|---|
-| 100 | -4 | 3 | 21.91 ns |
-| 101 | -3 | 4 | 26.11 ns |
-| 110 | -2 | 5 | 30.21 ns |
-| 111 | -1 | 6 | 34.24 ns |
-| 000 | 0 | 7 | 38.37 ns |
-| 001 | 1 | 8 | 42.42 ns |
-| 010 | 2 | 9 | 46.42 ns |
-| 011 | 3 | 10 | 50.37 ns |
+| 100 | -4 | 2 | 18.89 ns |
+| 101 | -3 | 3 | 23.80 ns |
+| 110 | -2 | 4 | 28.60 ns |
+| 111 | -1 | 5 | 33.33 ns |
+| 000 | 0 | 6 | 38.18 ns |
+| 001 | 1 | 7 | 42.94 ns |
+| 010 | 2 | 8 | 47.65 ns |
+| 011 | 3 | 9 | 52.31 ns |
 
 | th1 th0 | Code | Legs on | Anode at detect, tt |
 |---|---|---|---|
@@ -61,6 +61,33 @@ The figures below are from one `signoff sim signoff/quaspad.toml trims --corner 
 | 11 | -1 | 4 | 1390 mV |
 | 00 | 0 | 3 | 1502 mV |
 | 01 | 1 | 2 | 1682 mV |
+
+### Dead time
+
+On the extracted channel the dead time at code n is close to F + m·u, where m is the number of capacitor units on the ramp (six at code 0, two at code -4), u is the time that one unit adds and F is the fixed part. We take u and F from the two codes that the deadtime and deadtime_short benches run, u = (t(000) - t(100))/4 and F = t(000) - 6u, so a code lands where the line through those two points puts it.
+
+The fixed part has five pieces. The ramp's own part is the time that the ramp spends charging capacitance that no code switches: about 18 fF of ramp wire (13 fF of it to vss), the input pair's gate and the discharge switch's drain, and the bottom plates of the units that are switched off, each of which hangs about 11 fF of wire and switch drain in series with its unit. It also holds the lift of the tap, whose 50 kOhm source takes up the input pair's channel charge as the ramp comes near, so the ramp must climb a little past half of vdd. The comparator piece runs from the ramp passing the tap to timeout rising. For both of these we take the code-0 value less 6/4 of its change from code 000 to code 100, so that the pieces add up to F.
+
+| Piece of F, vex 3.0 V | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| onset to hold rising (sense, busy latch, shifter, hold gate) | 2.08 ns | 2.66 ns | 1.74 ns |
+| hold rising to the timer's switches (hold inverter) | 0.16 ns | 0.24 ns | 0.11 ns |
+| ramp's own part | 3.64 ns | 4.25 ns | 3.01 ns |
+| comparator, ramp past the tap to timeout | 1.34 ns | 1.84 ns | 0.99 ns |
+| timeout to the anode back within 5% (recovery, pull-up release, rearm, recharge) | 2.02 ns | 2.76 ns | 1.55 ns |
+| F | 9.24 ns | 11.74 ns | 7.39 ns |
+| u | 4.82 ns | 6.35 ns | 3.58 ns |
+
+At vex 1.5 V the sense stage trips later, which adds 0.57 to 0.67 ns to the first piece and 0.04 to 0.06 ns to the last, so F is 9.90 ns at tt, 12.37 ns at slow_hot and 8.10 ns at fast_cold. The dead times behind F and u come from `signoff sim signoff/quaspad.toml deadtime --corner C --samples 0` and the same with `deadtime_short`, on revision bf31173. The pieces come from the decks of those runs, rerun from their run folders with the hold, hold_b, ramp, tap and timeout nodes saved, and they add up to the benches' dead times within 0.02 ns. The ramp's wire and bottom-plate capacitances are read from the run's extracted netlist (build/signoff/quaspad.sim.deadtime/netlists/quaspad_channel.spice). The block benches split the same path on the schematics with estimated wire loads: `signoff sim signoff/quaspad.toml block_timer` prints the switch, ramp and comparator parts of the hold-off, and the model bench prints the sense delay (onset to hold) and the rearm time (timeout to rearm ending).
+
+With six units at code 0 and two at code -4 both codes sit on the geometric means of their windows, sqrt(28·52) = 38.16 ns and sqrt(14·26) = 19.08 ns, when F is about a quarter of the untrimmed dead time. The charging segment (two res_high_po units of 35.3 um) sets the untrimmed centre, and the geometric mean of the longest (slow_hot, vex 1.5 V) and shortest (fast_cold, vex 3.0 V) dead times moves by about 0.86 ns per um of unit length. On revision bf31173 those means are 38.17 ns at code 000 and 19.10 ns at code 100.
+
+| Dead time, extracted channel, bf31173 | tt | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| code 000, vex 1.5 V | 38.85 ns | 47.59 ns | 31.46 ns | 50.49 ns | 29.56 ns |
+| code 000, vex 3.0 V | 38.18 ns | 46.96 ns | 30.76 ns | 49.87 ns | 28.85 ns |
+| code 100, vex 1.5 V | 19.55 ns | 23.52 ns | 16.37 ns | 25.08 ns | 15.25 ns |
+| code 100, vex 3.0 V | 18.89 ns | 22.90 ns | 15.68 ns | 24.45 ns | 14.54 ns |
 
 ## Figures
 
@@ -145,7 +172,7 @@ Both come from the spread of the rearm pulse, 1.57 times from fast_cold to slow_
 
 ### Shortest dead-time code
 
-The stretch row dead_time_short asks for 14 to 26 ns at code -4 and gates nothing. In the CI run of revision 9accf33 it reads 28.96 ns at slow_hot and 26.98 ns at slow, both with vex 1.5 V, and 16.85 ns at fast_cold, so it is not met at slow and slow_hot. Code -4 keeps three fixed capacitor units, and the fixed delays of the sense, control and rearm do not scale with them (design review, finding 29).
+The stretch row dead_time_short asks for 14 to 26 ns at code -4 and gates nothing. In the CI run of revision 9accf33, whose figures the tables above hold, it reads 28.96 ns at slow_hot and 26.98 ns at slow, both with vex 1.5 V, and 16.85 ns at fast_cold, so it is not met at slow and slow_hot. Code -4 then kept three of seven capacitor units, while the fixed part of the dead time, about a quarter of it, does not scale with them (design review, findings 29 and 31). Code -4 now keeps two of six units, and the `signoff sim` runs of revision bf31173 (see Dead time under Trims) give 14.54 to 25.08 ns at the five corners, inside the window, with 0.54 ns to spare at fast_cold and 0.92 ns at slow_hot. The 30-sample mismatch runs at those two corners are listed for `make crossings` and have not been run on this revision.
 
 ### Anode dip after rearm
 

@@ -112,3 +112,9 @@ The first CI run of the model bench gave no count_agreement figure at fast and f
 ## Model bench under the planted timer fault
 
 With the timer's charging segment cut to one unit, the model bench stopped instead of reporting a figure, for two reasons. Its ramp fit took the first crossing of the ramp over the tap, and under the fault the ramp passes the tap just after hold rises, before the real crossing. And under a circuit fault the extraction names only the top cell's nets, so the bench's start condition on the recovery latch's inner node named a node that did not exist, and ngspice failed. The bench now takes the last crossing of the ramp over the tap before timeout rises, and leaves out that one start condition when the node is not named (it still fails if quench_n is missing). Under the fault it then reports 13.9% at tt in a patched copy, and CI finds the fault at every corner.
+
+## Tap lifted by the comparator, and a short second hold-off
+
+Codes 000 and 100 of the extracted channel (revision fcc73ff) put the fixed part of the dead time at 9.56 ns at tt, and 3.96 ns of it was spent on the ramp, as if about one capacitor unit more than the code's sat on it. Part of that was the off units' bottom plates, each about 11 fF of wire and switch drain in series with its unit, and the ramp's own wire and devices. The rest was the tap. With the hold, hold_b, ramp, tap and timeout nodes saved in the deadtime deck, the tap read 0.898 V 20 ns into the hold-off but 0.918 V when the ramp passed it at code 000 and 0.935 V at code 100. The input pair sits in triode with the mirror node near 0.2 V, and as the ramp side takes over, the rising channel potential releases the tap-side gate's charge, about 0.4 uA into the string's 50 kOhm. With the pair's gates driven from a buffered copy of the tap the dead time at tt fell by 0.83 ns. The pair is now half its area (2 um² each), which took 0.58 ns off code 000 and 0.46 ns off code 100 in the same deck, for a sigma of the offset near 5.5 mV.
+
+The discharge switch was then cut from 16 to 8 um, which took another 0.19 ns. In the timer bench the second hold-off, which starts 1.5 ns after the first ends with the ramp near 1.5 V, then ran 0.59 ns short at slow_hot, because the ramp had not been pulled all the way down. At 12 um it runs 0.12 ns short (0.03 ns at 16 um), and in the channel the ramp is near 0.9 V when the discharge starts and the gap is longer. We kept 12 um. Narrowing the discharge device about its old centre first put its outer source strip 0.12 um from the metal1 column that joins the sources to the guard ring (met1.2); the device is now placed further right, clear of that column.
