@@ -238,3 +238,62 @@ was eased for any of them.
      - dead_time_short row (stretch) at five corners.
 
 The rearm change of findings 21 to 26 was given to one reviewer who had no part in it, with the plan and the changed netlists. It found no serious fault and five minor ones. The channel benches did not start the latches clear, and one mismatch sample at slow_hot started on the busy latch's balance point; bench/supplies.sp now starts quench_n and recovery_n at vq with an .ic, which also removed the trim-order miss at tt. The release margin and the rearm width were printed but gated nothing; they are now the rows release_margin (at least 200 mV) and rearm_width (0.5 to 1.0 ns) at five corners. The stale comments in the sense circuit were corrected. The late held photon landed only 41 ps before rearm ended at fast_cold with vq 3.0 V and vex 1.5 V; on the extracted channel it has 0.08 ns at fast_cold, and the pulse could not be lengthened there without lengthening it further at slow_hot, where it already misses its row, so this finding stays open as ``late_photon_spare`` in ``signoff/pending``. The stale figures of the plan are not in this project's files. The reviewer's checks that found the change sound were the quench, counting, power-up, recharge and dead-time runs at five corners, with 30 samples of the dead time at each, all on the schematic.
+
+Review of the drawn channel
+---------------------------
+
+The drawn channel was reviewed again from a clean-clone CI run, by reading the sense, control, reset and
+timer netlists and the quench bench, and by sweeping a held photon's arrival through the rearm pulse. One
+fresh reviewer then read the revised plan, with the array section, against the specification. Findings 34
+and 35 belong to the array tile, which is not built yet; they are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The quench bench held its photons 0, 0.2 and 0.5 ns after the anode crossing. At fast_cold the
+       0.5 ns photon had 0.081 ns to spare, so the bench itself forbade the short pulse that slow_hot
+       needs, where the held photon took 2.577 ns with a 1.117 ns pulse.
+     - serious
+     - An idle rearm early in the run measures the window W from the crossing to the end of rearm, and
+       held photons land at 0, W/2 and 0.9·W, with one more 50 ps after a later rearm. The new bench
+       still gave 2.577 ns at slow_hot on the old circuits. The pulse is now set by a 3.3 um detector
+       pull-up.
+     - quench_time and rearm_width rows at five corners; ``make crossings`` (doc/crossings.md).
+   * - 31
+     - A quarter of the dead time did not scale with the capacitor, so the shortest code read 28.96 ns at
+       slow_hot against 26 ns.
+     - serious (stretch row)
+     - The fixed part F was measured piece by piece (datasheet, Dead time) and cut by a halved input
+       pair and a smaller discharge switch. Six units at code 000 with two fixed give a third at code
+       100, and the charging units of 35.3 um centre both codes.
+     - dead_time and dead_time_short rows at five corners; 30-sample runs in doc/crossings.md.
+   * - 32
+     - The netlist column of a models configuration reads "configured".
+     - minor
+     - The README names the netlist behind every figure, and the run's netlists folder holds Magic's
+       extraction of the channel.
+     - reading build/signoff/quaspad/netlists after the CI run.
+   * - 33
+     - The held photon waited for the timer to clear, not for the pulse: at slow_hot shift_b fell 0.36 ns
+       after rearm and recovery_n rose 0.95 ns after it.
+     - serious
+     - Recovery pulls hold low through a new NMOS the moment it sets, so timeout clears before the
+       pulse ends, and the recovery release PMOS are wider.
+     - quench bench's timeout_lead and recovery delays at five corners; quench_time row.
+   * - 34
+     - Array benches with ideal rails would miss supply and cathode coupling.
+     - serious
+     - Not built yet; belongs to the array tile.
+     - ``array`` in ``signoff/pending``.
+   * - 35
+     - A 70 um pitch does not close on today's blocks.
+     - minor
+     - Not built yet; the pitch target is 80 by 80 um.
+     - ``area`` in ``signoff/pending``.
