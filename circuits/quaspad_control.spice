@@ -140,7 +140,7 @@ xhold_n2 hold vq_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * early timer clear
 * Recovery pulls hold low at once, ahead of busy, the shifter and out, so
 * timeout and shift_b have cleared before the rearm pulse ends and the recovery
-* latch releases on done_n alone. It overrides the hold pull-ups for the few
-* hundred ps until out falls.
+* latch releases on done_n alone. It overrides the hold pull-ups until out
+* falls, 0.7 to 1.4 ns later, which costs 150 to 270 fC from vdd a count.
 xhold_clear hold recovery vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ beats the two 1.68 um hold pull-ups in series
 .ends
