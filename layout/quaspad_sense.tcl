@@ -18,7 +18,7 @@ set outp_l 0.5
 set outn_w 2.5
 set outn_l 0.5
 set blank_w 4
-set blank_fingers 2
+set blank_fingers 4
 set blank_l 0.5
 set blank_inv_p_w 4
 set blank_inv_p_l 0.5
@@ -107,7 +107,8 @@ set dummy_x [expr {$dL + 240}]
 set clamp_x [expr {$dummy_x + $dL + $cL + 500}]
 set vdd_x [expr {$dummy_x + $dL + 220}]
 set blank_inv_p_x [expr {$dummy_x + $dL + $ipL + 621}]
-set blank_half [expr {2 * $bL + 192}]
+set finger_pitch [expr {2 * $bL + 58}]
+set blank_half [expr {$bL + 163 + ($blank_fingers - 1) * ($bL + 29)}]
 set blank_x [expr {$blank_inv_p_x + $ipL + 163 + $blank_half}]
 set pitch [expr {2 * max($cL, $nL, $sL) + 440}]
 set legs {0 1 3 4 2}
@@ -277,7 +278,7 @@ paint_box metal1 $rearm_x $pmos_gate [expr {$blank_inv_p_x + 46}] [expr {$pmos_g
 # rearm_n along the bottom of the PMOS pair, under their gate contacts
 set lane [expr {$pmos_gate - 96}]
 set gates [expr {$blank_y - $bW - 51}]
-set finger [expr {$bL + 29}]
+set finger [expr {($blank_fingers - 1) * $finger_pitch / 2}]
 paint_box metal1 [expr {$dummy_x + $inL + 6}] $lane [expr {$blank_x - $finger}] [expr {$lane + 46}]
 paint_box metal1 [expr {$blank_x - $finger - 46}] $lane [expr {$blank_x - $finger}] [expr {$gates + 46}]
 paint_box metal1 [expr {$blank_x - $finger - 46}] $gates [expr {$blank_x + $finger + 46}] [expr {$gates + 46}]
@@ -291,16 +292,24 @@ paint_box metal1 [expr {$x - $ipL - 52}] [expr {$pmos_pad_bottom + 2 * $ipW}] [e
 paint_box metal1 [expr {$x + $ipL + 6}] $pmos_pad_bottom [expr {$x + $ipL + 76}] [expr {$pmos_pad_bottom + 60}]
 paint_box metal1 [expr {$x + $ipL + 30}] $lane [expr {$x + $ipL + 76}] [expr {$pmos_pad_bottom + 60}]
 
-# blanking PMOS: outer sources to vq, shared drain out sideways to the first bus
+# blanking PMOS: sources up to vq, drains out sideways to the first bus
+# The drains are tapped at the foot of their pads, which keeps the drop to
+# the first bus short.
 set x $blank_x
 set source_top [expr {$blank_y + 36 + $bW}]
-foreach side {-1 1} {
-    set pad [expr {$x + $side * (2 * $bL + 58)}]
-    paint_box metal1 [expr {$pad - 23}] $source_top [expr {$pad + 23}] $vq_bottom
+set drain_via [expr {$blank_y + 36 - $bW + 8}]
+set drains {}
+for {set pad 0} {$pad <= $blank_fingers} {incr pad} {
+    set pad_x [expr {$x + round(($pad - $blank_fingers / 2.0) * $finger_pitch)}]
+    if {$pad % 2 == 0} {
+        paint_box metal1 [expr {$pad_x - 23}] $source_top [expr {$pad_x + 23}] $vq_bottom
+    } else {
+        via_up [expr {$pad_x - 26}] $drain_via
+        lappend drains $pad_x
+    }
 }
-via_up [expr {$x - 26}] $blank_y
-paint_box metal2 [expr {$x - 30}] [expr {$blank_y - 6}] [expr {$x + $blank_half + 30}] [expr {$blank_y + 58}]
-paint_box metal2 [expr {$x + $blank_half - 30}] $first_bottom [expr {$x + $blank_half + 30}] [expr {$blank_y + 58}]
+paint_box metal2 [expr {[lindex $drains 0] - 30}] [expr {$drain_via - 6}] [expr {$x + $blank_half + 30}] [expr {$drain_via + 58}]
+paint_box metal2 [expr {$x + $blank_half - 30}] $first_bottom [expr {$x + $blank_half + 30}] [expr {$drain_via + 58}]
 
 # load PMOS: gate down to the input bus, drain down to the first bus
 set x $load_x
