@@ -14,7 +14,7 @@ xload first input vq vq sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.2
 * detect is low during rearm and the stage is already idle when rearm ends.
 xblank_inv_p rearm_n rearm vq vq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ blanking and dummy gates, and their wire
 xblank_inv_n rearm_n rearm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
-xblank first rearm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=13.74 $ twice the earlier width with the legs doubled; four fingers, two drains on first
+xblank first rearm_n vq vq sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 $ twice the earlier width with the legs doubled; four fingers, two drains on first
 
 * reset charge dummy
 * Drain and source both on the anode, so it takes up the channel charge that

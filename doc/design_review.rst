@@ -297,3 +297,60 @@ and 35 belong to the array tile, which is not built yet; they are listed in ``si
      - minor
      - Not built yet; the pitch target is 80 by 80 um.
      - ``area`` in ``signoff/pending``.
+
+The change for findings 30, 31 and 33 (the early timer clear, the wider recovery release, the shorter rearm
+pulse, the doubled sense legs and the timer's new unit split) was given to one reviewer who had no part in
+it, with the plan and the changed netlists. It simulated the extracted channel of the earlier drawing with
+the new sizes applied by hand, at the five corners and the six crossings at both vex, with six mismatch
+seeds at tt and fast_cold, and the sense block alone. It found one serious fault and four minor ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 30 31
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The blanking PMOS kept its 8 um while the legs doubled. With the anode still at vq when rearm
+       rises, it no longer held the first stage up: detect stayed at 2.8 to 3.4 V with five legs on
+       (slow_hot to fast_cold), so the stage was released by the anode falling under the trip point
+       again, the mechanism of finding 25, with 0.25 ns to spare at fast_cold and th code 10.
+     - serious
+     - The blanking PMOS doubled to 16 um in four fingers. In the same check detect then stays under
+       3 mV at slow_hot and fast_cold with four and five legs on, and the held photon is about 0.03 ns
+       slower.
+     - function row with its quiet stretches at five corners, function_mismatch, function_trims.
+   * - The rearm pulse is 0.863 ns at slow_hot and ss_low_rc, against the 0.85 ns that the plan asked for
+       with the old response.
+     - minor
+     - None. With the recovery released on done_n the held photon is 2.24 ns at slow_hot, under the
+       plan's 2.3 ns, and a stronger detector pull-up would take the start margin at fast_cold (0.16 V)
+       and the pulse floor (0.55 ns) with it.
+     - rearm_width and quench_time rows at five corners; doc/crossings.md.
+   * - recovery itself falls 0.24 to 0.27 ns after rearm at slow_hot, slow and the vdd 1.62 V, vq 3.6 V
+       crossing, over the plan's 0.2 ns. The busy set is gated by recovery_n, which rises 0.10 to 0.18 ns
+       after rearm.
+     - minor
+     - None. The quench bench prints both nodes, and the README and datasheet give both.
+     - quench bench figures recovery_delay and recovery_n_delay.
+   * - The comment on the hold override said it fights the hold pull-ups for a few hundred ps. Out falls
+       0.7 to 1.4 ns after recovery rises, with 246 to 508 uA at the peak and 150 to 270 fC from vdd a
+       count.
+     - minor
+     - Comment corrected. The charge is about 0.27 uA at 1 Mcount/s.
+     - supply_current row.
+   * - The doubled legs raise the sense's share of the anode capacitance near the trip point from 63 to
+       107 fF at tt, past the plan's 65 fF budget for everything on the anode.
+     - minor
+     - None in the circuit. The quench at rest got faster (1.23 against 1.30 ns at tt), because the
+       stage switches harder; the budget was a means to the quench row, which is met.
+     - quench_time row at five corners.
+
+It found sound: every held photon kept its avalanche past the end of rearm and the photon 50 ps after rearm
+gave one avalanche and one out edge at every corner and crossing; timeout cleared 0.12 ns or more before
+rearm ended everywhere (0.122 ns at vdd 1.62 V with vq 3.6 V and -20 C, the closest); hold settled at 0.07
+to 0.39 V during the override and the ramp was discharged before every new hold-off; busy never set while
+timeout was high; power-up in either order cleared both latches at slow and fast_cold; and six mismatch
+seeds at tt gave a pulse of 0.672 to 0.679 ns. It did not run the counting bench with its counter, the
+trims, recharge or power benches, or any drawn layout; those come from the sign-off run.
