@@ -79,11 +79,17 @@ def summary_cell(verdict):
 def simulate(config, bench, corner, samples):
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    text = done.stdout + done.stderr
     PRINTOUTS.mkdir(parents=True, exist_ok=True)
     printout = PRINTOUTS / f"{bench}_{corner}_{samples}.txt"
-    printout.write_text(text)
-    shown = " ".join(command)
+    printout.write_text(done.stdout + done.stderr + f"\nexit {done.returncode}\n")
+    return read_printout(config, bench, corner, samples)
+
+
+def read_printout(config, bench, corner, samples):
+    """One run's result from its printout in build/crossings; a missing printout raises."""
+    printout = PRINTOUTS / f"{bench}_{corner}_{samples}.txt"
+    text = printout.read_text()
+    shown = " ".join(["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples)])
     try:
         figures, rows = parse_output(text, bench)
         problem = None if figures else "no figure printed"
@@ -91,9 +97,19 @@ def simulate(config, bench, corner, samples):
         figures, rows, problem = [], [], str(error)
     if problem:
         tail = " / ".join(text.strip().splitlines()[-3:])
-        problem = f"{problem} (exit {done.returncode}): {tail}"
+        problem = f"{problem}: {tail}"
     return {"command": shown, "bench": bench, "corner": corner, "figures": figures,
-            "rows": rows, "problem": problem, "printout": printout.relative_to(ROOT)}
+            "rows": rows, "problem": problem}
+
+
+def sample_range(result, figure="t_dead_ns"):
+    """The 'low..high' range of one figure over a run's mismatch samples."""
+    for where, values in result["figures"]:
+        if where.endswith("mismatch"):
+            found = re.search(rf"\b{figure}=(-?[0-9.e+-]+)\.\.(-?[0-9.e+-]+)\(sigma", values)
+            if found:
+                return f"{float(found[1]):.4g} to {float(found[2]):.4g} ns"
+    raise ValueError(f"no sample range of {figure} in {result['command']}")
 
 
 def run_bench(config, bench, corners, samples):
@@ -153,20 +169,29 @@ def command_line(result):
     return f"| `{result['command']}` | {status} |"
 
 
-def write_report(crossings, results, mismatch, made_on):
+def write_report(crossings, results, mismatch, made_on, again=False):
     lines = ["# Crossings and mismatch runs", ""]
     lines += summary_table(crossings, results, "Crossing")
     lines += [""]
     lines += summary_table([f"{corner}" for corner in dict.fromkeys(r["corner"] for r in mismatch)],
                            mismatch, "Corner, 30 mismatch samples")
+    lines += ["", "| Bench, corner | Dead time over the 30 samples |", "|---|---|"]
+    for result in mismatch:
+        spread = "did not run" if result["problem"] else sample_range(result)
+        lines.append(f"| {result['bench']}, {result['corner']} | {spread} |")
     lines += [
         "",
         "The first table gives each row of the sign-off configuration at the crossings of the specification's",
         "ranges that the five sign-off corners leave out; the second gives the dead time at both codes with 30",
-        "mismatch samples at its two extreme corners. A missed row is marked, and each figure is the worst that",
-        "its row judged at that corner. The crossings are defined in bench/crossings.toml.",
+        "mismatch samples at its two extreme corners, whose rows judge the nominal channel and the samples'",
+        "sigma, and the third the spread of those samples. A missed row is marked, and each figure is the",
+        "worst that its row judged at that corner. The crossings are defined in bench/crossings.toml.",
         f"The file was written by `make crossings` (bench/crossings.py) on revision {made_on}, from the",
         "commands below. Their full printouts are left in build/crossings/ and are not kept here.",
+    ]
+    if again:
+        lines += ["The tables were written again from those printouts by `python3 bench/crossings.py --from-printouts`."]
+    lines += [
         "",
         "| Command | Result |",
         "|---|---|",
@@ -176,15 +201,25 @@ def write_report(crossings, results, mismatch, made_on):
     REPORT.write_text("\n".join(lines))
 
 
-def main():
+def main(argv=None):
+    # --from-printouts writes the report again from build/crossings without simulating
+    again = "--from-printouts" in (sys.argv[1:] if argv is None else argv)
     crossings = crossing_names(ROOT / CROSSINGS)
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(run_bench, CROSSINGS, bench, crossings, 0) for bench in BENCHES]
-        mismatch_job = pool.submit(lambda: [simulate(SIGNOFF, bench, corner, samples)
-                                            for bench, corner, samples in MISMATCH])
-        results = [result for job in jobs for result in job.result()]
-        mismatch = mismatch_job.result()
-    write_report(crossings, results, mismatch, revision())
+    if again:
+        made_on = (PRINTOUTS / "revision").read_text().strip()
+        results = [read_printout(CROSSINGS, bench, corner, 0) for bench in BENCHES for corner in crossings]
+        mismatch = [read_printout(SIGNOFF, bench, corner, samples) for bench, corner, samples in MISMATCH]
+    else:
+        made_on = revision()
+        PRINTOUTS.mkdir(parents=True, exist_ok=True)
+        (PRINTOUTS / "revision").write_text(made_on + "\n")
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            jobs = [pool.submit(run_bench, CROSSINGS, bench, crossings, 0) for bench in BENCHES]
+            mismatch_job = pool.submit(lambda: [simulate(SIGNOFF, bench, corner, samples)
+                                                for bench, corner, samples in MISMATCH])
+            results = [result for job in jobs for result in job.result()]
+            mismatch = mismatch_job.result()
+    write_report(crossings, results, mismatch, made_on, again)
     failed = [result["command"] for result in results + mismatch if result["problem"]]
     missed = [result["command"] for result in results + mismatch
               if any("missed" in verdict for _, verdict in result["rows"])]

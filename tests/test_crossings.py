@@ -77,3 +77,21 @@ def test_summary_has_a_line_a_crossing_and_a_column_a_row():
     assert lines[0] == "| Crossing | quench_time | rearm_width | dead_time |"
     assert lines[2] == "| hot | 2.2 ns | **1.1 ns, missed** | 40 ns |"
     assert lines[3] == "| cold | **2.6 ns, missed** | 0.6 ns | did not run |"
+
+
+def test_sample_range_of_the_mismatch_line():
+    result = {"command": "x", "figures": [
+        ("slow_hot vex=3.0", "t_dead_ns=49.9"),
+        ("slow_hot mismatch", "onset=5.0109e-09, t_dead_ns=48.877..50.8(sigma 0.392)")]}
+    assert crossings.sample_range(result) == "48.88 to 50.8 ns"
+
+
+def test_run_without_samples_has_no_range():
+    with pytest.raises(ValueError):
+        crossings.sample_range({"command": "x", "figures": [("tt vex=3.0", "t_dead_ns=38.2")]})
+
+
+def test_missing_printout_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(crossings, "PRINTOUTS", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        crossings.read_printout("signoff/quaspad.toml", "deadtime", "tt", 0)
