@@ -144,3 +144,11 @@ The wire that this adds to the timed nets was read from Magic's capacitance extr
 Codes 000 and 100 of the extracted channel (revision fcc73ff) put the fixed part of the dead time at 9.56 ns at tt, and 3.96 ns of it was spent on the ramp, as if about one capacitor unit more than the code's sat on it. Part of that was the off units' bottom plates, each about 11 fF of wire and switch drain in series with its unit, and the ramp's own wire and devices. The rest was the tap. With the hold, hold_b, ramp, tap and timeout nodes saved in the deadtime deck, the tap read 0.898 V 20 ns into the hold-off but 0.918 V when the ramp passed it at code 000 and 0.935 V at code 100. The input pair sits in triode with the mirror node near 0.2 V, and as the ramp side takes over, the rising channel potential releases the tap-side gate's charge, about 0.4 uA into the string's 50 kOhm. With the pair's gates driven from a buffered copy of the tap the dead time at tt fell by 0.83 ns. The pair is now half its area (2 um² each), which took 0.58 ns off code 000 and 0.46 ns off code 100 in the same deck, for a sigma of the offset near 5.5 mV.
 
 The discharge switch was then cut from 16 to 8 um, which took another 0.19 ns. In the timer bench the second hold-off, which starts 1.5 ns after the first ends with the ramp near 1.5 V, then ran 0.59 ns short at slow_hot, because the ramp had not been pulled all the way down. At 12 um it runs 0.12 ns short (0.03 ns at 16 um), and in the channel the ramp is near 0.9 V when the discharge starts and the gap is longer. We kept 12 um. Narrowing the discharge device about its old centre first put its outer source strip 0.12 um from the metal1 column that joins the sources to the guard ring (met1.2); the device is now placed further right, clear of that column.
+
+## Held photon waiting for the timer to clear
+
+With the new quench bench the held photon still took 2.577 ns at slow_hot, and of its 1.536 ns response after rearm only a third was the sense and pull-up. The recovery latch may release only once timeout has cleared, and timeout cleared through busy, the output shifter, out, hold and the comparator, 0.36 ns after rearm had already fallen. A new NMOS now pulls hold low as soon as recovery sets, so timeout clears 0.57 to 0.73 ns before rearm ends, and the wider release pair lets recovery_n rise 0.06 to 0.12 ns after rearm falls. The response was then set by the sense stage (about 1.4 ns at slow_hot, close to a photon at rest), so the legs and pull-up of its first inverter were doubled at the same ratio, and the detector's pull-up grew from 2 to 3.3 um, which shortened the pulse from 1.117 to 0.863 ns at slow_hot and from 0.713 to 0.550 ns at fast_cold. Replica widths up to four times the old one were tried first and moved the pulse at slow_hot by less than 0.1 ns, because the detector's rise, not the replica's discharge, set its end. These were tried on copies of the extracted netlist with the new sizes applied by hand and then drawn. On the drawn channel (revision a41e854) the held photon takes 2.283 ns at slow_hot with vex 1.5 V.
+
+## Blanking PMOS left at its old size
+
+When the sense legs were doubled, the blanking PMOS kept its 8 um. With the anode still at vq as rearm rises and five legs on, it could no longer hold the first stage high: detect stayed at 2.8 to 3.4 V in a check of the sense block alone, and the stage came back only once the reset had pulled the anode under the trip point, which is the release race of design review finding 25 with 0.25 ns to spare at fast_cold. The counting runs had shown no error. The review of the change found it, and the blanking PMOS is now 16 um in four fingers; in the same check detect stays under 3 mV.
