@@ -159,7 +159,7 @@ was eased for any of them.
        waits for the long timer, whose starved transistor slows 2.5 times from
        ff cold to ss hot.
      - serious
-     - *Open*. A wider release path from the long timer gained 0.12 ns. A poly
+     - In the first cut, none that held. A wider release path from the long timer gained 0.12 ns. A poly
        RC timer cut the hot cases to 1.8 to 2.3 ns but left only 0.11 ns
        between detect falling and the timer at tt, so it was not kept. The fix
        planned is a rearm input to the sense stage that holds it released
@@ -237,7 +237,7 @@ was eased for any of them.
      - None required.
      - dead_time_short row (stretch) at five corners.
 
-The rearm change of findings 21 to 26 was given to one reviewer who had no part in it, with the plan and the changed netlists. It found no serious fault and five minor ones. The channel benches did not start the latches clear, and one mismatch sample at slow_hot started on the busy latch's balance point; bench/supplies.sp now starts quench_n and recovery_n at vq with an .ic, which also removed the trim-order miss at tt. The release margin and the rearm width were printed but gated nothing; they are now the rows release_margin (at least 200 mV) and rearm_width (0.5 to 1.0 ns) at five corners. The stale comments in the sense circuit were corrected. The late held photon landed only 41 ps before rearm ended at fast_cold with vq 3.0 V and vex 1.5 V; on the extracted channel it has 0.08 ns at fast_cold, and the pulse could not be lengthened there without lengthening it further at slow_hot, where it already misses its row, so this finding stays open as ``late_photon_spare`` in ``signoff/pending``. The stale figures of the plan are not in this project's files. The reviewer's checks that found the change sound were the quench, counting, power-up, recharge and dead-time runs at five corners, with 30 samples of the dead time at each, all on the schematic.
+The rearm change of findings 21 to 26 was given to one reviewer who had no part in it, with the plan and the changed netlists. It found no serious fault and five minor ones. The channel benches did not start the latches clear, and one mismatch sample at slow_hot started on the busy latch's balance point; bench/supplies.sp now starts quench_n and recovery_n at vq with an .ic, which also removed the trim-order miss at tt. The release margin and the rearm width were printed but gated nothing; they are now the rows release_margin (at least 200 mV) and rearm_width (0.5 to 1.0 ns) at five corners. The stale comments in the sense circuit were corrected. The late held photon landed only 41 ps before rearm ended at fast_cold with vq 3.0 V and vex 1.5 V; on the extracted channel it has 0.08 ns at fast_cold, and the pulse could not be lengthened there without lengthening it further at slow_hot, where it already misses its row, so this finding stayed open as ``late_photon_spare`` until the quench bench placed its photons on the measured window (finding 30). The stale figures of the plan are not in this project's files. The reviewer's checks that found the change sound were the quench, counting, power-up, recharge and dead-time runs at five corners, with 30 samples of the dead time at each, all on the schematic.
 
 Review of the drawn channel
 ---------------------------
@@ -263,8 +263,9 @@ and 35 belong to the array tile, which is not built yet; they are listed in ``si
      - serious
      - An idle rearm early in the run measures the window W from the crossing to the end of rearm, and
        held photons land at 0, W/2 and 0.9·W, with one more 50 ps after a later rearm. The new bench
-       still gave 2.577 ns at slow_hot on the old circuits. The pulse is now set by a 3.3 um detector
-       pull-up.
+       still gave 2.577 ns at slow_hot on the old circuits. A 3.3 um detector pull-up now sets a
+       pulse of 0.550 ns at fast_cold to 0.863 ns at slow_hot, and the held photon takes at most
+       2.283 ns (slow_hot, vex 1.5 V).
      - quench_time and rearm_width rows at five corners; ``make crossings`` (doc/crossings.md).
    * - 31
      - A quarter of the dead time did not scale with the capacitor, so the shortest code read 28.96 ns at
@@ -284,8 +285,10 @@ and 35 belong to the array tile, which is not built yet; they are listed in ``si
      - The held photon waited for the timer to clear, not for the pulse: at slow_hot shift_b fell 0.36 ns
        after rearm and recovery_n rose 0.95 ns after it.
      - serious
-     - Recovery pulls hold low through a new NMOS the moment it sets, so timeout clears before the
-       pulse ends, and the recovery release PMOS are wider.
+     - Recovery pulls hold low through a new NMOS the moment it sets, so timeout clears 0.57 to
+       0.73 ns before the pulse ends at the five corners, and the recovery release PMOS are wider, so
+       recovery_n rises 0.06 to 0.12 ns after rearm falls. The sense legs were doubled for the
+       response that remains (doc/design_failures.md, held photon waiting for the timer).
      - quench bench's timeout_lead and recovery delays at five corners; quench_time row.
    * - 34
      - Array benches with ideal rails would miss supply and cathode coupling.
