@@ -285,8 +285,8 @@ and 35 belong to the array tile, which is not built yet; they are listed in ``si
      - The held photon waited for the timer to clear, not for the pulse: at slow_hot shift_b fell 0.36 ns
        after rearm and recovery_n rose 0.95 ns after it.
      - serious
-     - Recovery pulls hold low through a new NMOS the moment it sets, so timeout clears 0.57 to
-       0.73 ns before the pulse ends at the five corners, and the recovery release PMOS are wider, so
+     - Recovery pulls hold low through a new NMOS the moment it sets, so timeout clears 0.35 to
+       0.76 ns before the pulse ends at the five corners, and the recovery release PMOS are wider, so
        recovery_n rises 0.06 to 0.12 ns after rearm falls. The sense legs were doubled for the
        response that remains (doc/design_failures.md, held photon waiting for the timer).
      - quench bench's timeout_lead and recovery delays at five corners; quench_time row.

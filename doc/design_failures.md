@@ -147,7 +147,7 @@ The discharge switch was then cut from 16 to 8 um, which took another 0.19 ns. I
 
 ## Held photon waiting for the timer to clear
 
-With the new quench bench the held photon still took 2.577 ns at slow_hot, and of its 1.536 ns response after rearm only a third was the sense and pull-up. The recovery latch may release only once timeout has cleared, and timeout cleared through busy, the output shifter, out, hold and the comparator, 0.36 ns after rearm had already fallen. A new NMOS now pulls hold low as soon as recovery sets, so timeout clears 0.57 to 0.73 ns before rearm ends, and the wider release pair lets recovery_n rise 0.06 to 0.12 ns after rearm falls. The response was then set by the sense stage (about 1.4 ns at slow_hot, close to a photon at rest), so the legs and pull-up of its first inverter were doubled at the same ratio, and the detector's pull-up grew from 2 to 3.3 um, which shortened the pulse from 1.117 to 0.863 ns at slow_hot and from 0.713 to 0.550 ns at fast_cold. Replica widths up to four times the old one were tried first and moved the pulse at slow_hot by less than 0.1 ns, because the detector's rise, not the replica's discharge, set its end. These were tried on copies of the extracted netlist with the new sizes applied by hand and then drawn. On the drawn channel (revision a41e854) the held photon takes 2.283 ns at slow_hot with vex 1.5 V.
+With the new quench bench the held photon still took 2.577 ns at slow_hot, and of its 1.536 ns response after rearm only a third was the sense and pull-up. The recovery latch may release only once timeout has cleared, and timeout cleared through busy, the output shifter, out, hold and the comparator, 0.36 ns after rearm had already fallen. A new NMOS now pulls hold low as soon as recovery sets, so timeout clears 0.35 to 0.76 ns before rearm ends at the five corners, and the wider release pair lets recovery_n rise 0.06 to 0.12 ns after rearm falls. The response was then set by the sense stage (about 1.4 ns at slow_hot, close to a photon at rest), so the legs and pull-up of its first inverter were doubled at the same ratio, and the detector's pull-up grew from 2 to 3.3 um, which shortened the pulse from 1.117 to 0.863 ns at slow_hot and from 0.713 to 0.550 ns at fast_cold. Replica widths up to four times the old one were tried first and moved the pulse at slow_hot by less than 0.1 ns, because the detector's rise, not the replica's discharge, set its end. These were tried on copies of the extracted netlist with the new sizes applied by hand and then drawn. On the drawn channel (revision a41e854) the held photon takes 2.283 ns at slow_hot with vex 1.5 V.
 
 ## Blanking PMOS left at its old size
 
