@@ -42,25 +42,25 @@ The dead-time trim switches capacitor units of the timer. The array draws ten 20
 
 The threshold trim switches native pull-down legs of the first sense inverter. More legs lower the trip point. Three of the five legs are on at code 00, th0 high removes one and th1 high adds two.
 
-The figures below are from one `signoff sim signoff/quaspad.toml trims --corner tt` run at vex 3.0 V on the extracted channel, on revision bf31173. The threshold column is the anode voltage at which detect rises on a photon's fast edge, which lies above the slow-ramp trip point of the threshold row because of the stage's delay. Every code gave exactly one out edge, and both columns are in order (function_trims row, 0 errors).
+The figures below are from one `signoff sim signoff/quaspad.toml trims --corner tt` run at vex 3.0 V on the extracted channel, the one that CI made on revision ad4729c (its run.log prints a line for each code). The threshold column is the anode voltage at which detect rises on a photon's fast edge, which lies above the slow-ramp trip point of the threshold row because of the stage's delay. Every code gave exactly one out edge, and both columns are in order (function_trims row, 0 errors).
 
 | dt2 dt1 dt0 | Code | Capacitor units | Dead time at tt |
 |---|---|---|---|
-| 100 | -4 | 2 | 18.89 ns |
-| 101 | -3 | 3 | 23.80 ns |
-| 110 | -2 | 4 | 28.60 ns |
-| 111 | -1 | 5 | 33.33 ns |
-| 000 | 0 | 6 | 38.18 ns |
-| 001 | 1 | 7 | 42.94 ns |
-| 010 | 2 | 8 | 47.65 ns |
-| 011 | 3 | 9 | 52.31 ns |
+| 100 | -4 | 2 | 18.90 ns |
+| 101 | -3 | 3 | 23.82 ns |
+| 110 | -2 | 4 | 28.62 ns |
+| 111 | -1 | 5 | 33.35 ns |
+| 000 | 0 | 6 | 38.20 ns |
+| 001 | 1 | 7 | 42.97 ns |
+| 010 | 2 | 8 | 47.67 ns |
+| 011 | 3 | 9 | 52.33 ns |
 
 | th1 th0 | Code | Legs on | Anode at detect, tt |
 |---|---|---|---|
-| 10 | -2 | 5 | 1310 mV |
-| 11 | -1 | 4 | 1390 mV |
-| 00 | 0 | 3 | 1502 mV |
-| 01 | 1 | 2 | 1682 mV |
+| 10 | -2 | 5 | 1211 mV |
+| 11 | -1 | 4 | 1284 mV |
+| 00 | 0 | 3 | 1386 mV |
+| 01 | 1 | 2 | 1546 mV |
 
 ### Dead time
 
