@@ -37,32 +37,36 @@ The SPAD bias must be applied after vq is up and removed before vq goes down. Wi
 
 ## Results
 
-The channel rows run on the drawn channel (`make layout`), extracted with capacitance only, and the threshold rows on the sense schematic. The corners are those of the locked limits: tt (1.8 V, vq 3.3 V, 27 C), slow (ss, high R and C, 1.62 V, vq 3.0 V, -20 C), fast (ff, low R and C, 1.98 V, vq 3.6 V, 85 C), slow_hot (as slow at 85 C) and fast_cold (as fast at -20 C), each at vex 1.5 and 3.0 V where the row depends on it. "CI 9accf33" in the last column is `.ci/run` of 2026-12-23 on revision 9accf33, whose build/signoff/NAME/spec/values.csv the datasheet's tables are generated from; `.ci/run` on revision aa44d59, which changed only the datasheet's scripts and the docs, gave the same figures. The mismatch rows at slow_hot and fast_cold come from doc/crossings.md.
+The channel rows run on the drawn channel (`make layout`), extracted with capacitance only, and the threshold rows on the sense schematic. The corners are those of the locked limits: tt (1.8 V, vq 3.3 V, 27 C), slow (ss, high R and C, 1.62 V, vq 3.0 V, -20 C), fast (ff, low R and C, 1.98 V, vq 3.6 V, 85 C), slow_hot (as slow at 85 C) and fast_cold (as fast at -20 C), each at vex 1.5 and 3.0 V where the row depends on it. "CI ad4729c" in the last column is `.ci/run` of 2026-12-24 in a fresh clone of revision ad4729c with an empty HOME: exit 0 in 1628 s, SIGNOFF PASS for signoff/quaspad.toml and for signoff/quaspad_channel.toml. Its build/signoff/NAME/spec/values.csv holds every figure below and the datasheet's tables are generated from it. "Extracted" means the netlist that the run's build/signoff/quaspad/netlists/quaspad_channel.spice holds, Magic's extraction of build/layout/quaspad_channel.gds with its capacitors, together with the kit's extracted flip-flop; the netlist column of values.csv reads "configured" for every row of a models configuration, so this table names the netlist instead. The mismatch rows at slow_hot and fast_cold come from doc/crossings.md, run by `make crossings` on revision a41e854, whose circuits and layout ad4729c keeps.
 
 | Row | Limit | Result | Worst case | Netlist and run |
 |---|---|---|---|---|
-| quench time, onset to avalanche below 100 uA | at most 2.5 ns | 1.79 to 2.30 ns at tt, fast and fast_cold, 2.46 ns at slow, **2.58 ns at slow_hot, missed** | slow_hot, vex 3.0, photon held by the reset | extracted, CI 9accf33 |
-| rearm pulse (project row) | 0.5 to 1.0 ns | 0.71 to 0.93 ns, **1.12 ns at slow_hot, missed** | slow_hot | extracted, CI 9accf33 |
-| release margin under the trip point (project row) | at least 200 mV | 511 to 649 mV | slow_hot | extracted, CI 9accf33 |
-| dead time, untrimmed | 28 to 52 ns | 29.10 to 50.55 ns, geometric mean 38.35 ns | fast_cold vex 3.0, slow_hot vex 1.5 | extracted, CI 9accf33 (both configurations) |
-| dead time, 30 mismatch samples | 28 to 52 ns | 28.62 to 50.81 ns | fast_cold, slow_hot | extracted, doc/crossings.md (revision 51630c0) |
-| dead-time mismatch, sigma over mean | at most 4% | 0.79% at tt; 1.04% at slow_hot, 0.78% at fast_cold | slow_hot | extracted, CI 9accf33 at tt; doc/crossings.md (revision 51630c0) at the other two |
-| sense-threshold offset sigma | at most 25 mV | 5.57 mV | tt, 30 samples | schematic sense, CI 9accf33 |
-| sense trip point at code 00 (project row) | 300 to 800 mV | 450 to 584 mV, 520 mV at tt | slow_hot | schematic sense, CI 9accf33 |
-| anode recharge, 5 ns after reset starts | within 5% of vex | 0.02 to 0.39% | slow_hot, vex 1.5 | extracted, CI 9accf33 |
-| supply current at 1 Mcount/s | at most 20 uA | 8.76 uA | tt | extracted, CI 9accf33 |
-| every trim code counts, in order | 0 errors | 0 | tt | extracted, CI 9accf33 |
-| power-up in either supply order | 0 errors | 0 at every corner | | extracted, CI 9accf33 |
-| counting pattern, errors, with the counter's count through d_cosim | 0 | 0 at every corner and vex | | extracted, CI 9accf33 |
-| counting pattern, 30 mismatch samples (project row) | 0 in every sample | 0 | tt | extracted, CI 9accf33 |
-| dead time at the shortest code (stretch row, gates nothing) | 14 to 26 ns | 16.85 to 28.96 ns, over 26 at slow and slow_hot | slow_hot, vex 1.5 | extracted, CI 9accf33 |
-| model against transistor count, 200 seeded arrivals at 10 Mphoton/s | at most 5% | 0% at tt, fast and fast_cold, 0.74% at slow_hot, 1.43% at slow (142 against 140) | slow | model against extracted channel, CI 9accf33 |
-| logic bench and reset test | 0 failures, 0 unknowns | 0 and 0 | | counter RTL in Icarus, CI 9accf33 |
-| counter flow: violations, worst slack at slow and fast Liberty with 5% derate | 0, at least 0 ns | 0 violations, 0.914 ns slow, 0.297 ns fast (hold) | fast, hold | stock OpenROAD flow on sky130hd, CI 9accf33 |
+| quench time, onset to avalanche below 100 uA | at most 2.5 ns | 1.60 to 2.28 ns; at most 2.28 ns at the six crossings | slow_hot, vex 1.5, photon held at the anode crossing | extracted, CI ad4729c; crossings doc/crossings.md |
+| rearm pulse (project row) | 0.5 to 1.0 ns | 0.550 to 0.863 ns | fast_cold (short end), slow_hot (long end) | extracted, CI ad4729c |
+| release margin under the trip point (project row) | at least 200 mV | 503 to 639 mV | slow_hot | extracted, CI ad4729c |
+| dead time, untrimmed | 28 to 52 ns | 28.86 to 50.52 ns, geometric mean 38.18 ns | fast_cold vex 3.0, slow_hot vex 1.5 | extracted, CI ad4729c (both configurations) |
+| dead time, 30 mismatch samples | 28 to 52 ns | 28.41 to 29.27 ns at fast_cold, 48.88 to 50.80 ns at slow_hot | fast_cold | extracted, doc/crossings.md |
+| dead-time mismatch, sigma over mean | at most 4% | 0.70% at tt; 0.79% at slow_hot, 0.63% at fast_cold | slow_hot | extracted, CI ad4729c at tt; doc/crossings.md at the other two |
+| sense-threshold offset sigma | at most 25 mV | 4.11 mV | tt, 30 samples | schematic sense, CI ad4729c |
+| sense trip point at code 00 (project row) | 300 to 800 mV | 445 to 576 mV, 513 mV at tt | slow_hot | schematic sense, CI ad4729c |
+| anode recharge, 5 ns after reset starts | within 5% of vex | 0.04 to 0.33% | slow_hot, vex 1.5 | extracted, CI ad4729c |
+| supply current at 1 Mcount/s | at most 20 uA | 9.57 uA | tt | extracted, CI ad4729c |
+| every trim code counts, in order | 0 errors | 0 | tt | extracted, CI ad4729c |
+| power-up in either supply order | 0 errors | 0 at every corner | | extracted, CI ad4729c |
+| counting pattern, errors, with the counter's count through d_cosim | 0 | 0 at every corner and vex | | extracted, CI ad4729c |
+| counting pattern, 30 mismatch samples (project row) | 0 in every sample | 0 | tt | extracted, CI ad4729c |
+| dead time at the shortest code (stretch row, gates nothing) | 14 to 26 ns | 14.55 to 25.10 ns; 30 samples 14.36 to 24.91 ns at the two extreme corners | fast_cold vex 3.0 | extracted, CI ad4729c; doc/crossings.md |
+| model against transistor count, 200 seeded arrivals at 10 Mphoton/s | at most 5% | 0% at tt, slow, fast and fast_cold, 0.74% at slow_hot | slow_hot | model against extracted channel, CI ad4729c |
+| logic bench and reset test | 0 failures, 0 unknowns | 0 and 0 | | counter RTL in Icarus, CI ad4729c |
+| counter flow: violations, worst slack at slow and fast Liberty with 5% derate | 0, at least 0 ns | 0 violations, 0.914 ns slow, 0.297 ns fast (hold) | fast, hold | stock OpenROAD flow on sky130hd, CI ad4729c |
 
-The datasheet, doc/datasheet.md, describes the channel and its counter for their users and gives every row's figure at each corner, generated from CI 9accf33 (1660 s, SIGNOFF OPEN for signoff/quaspad.toml on the two rows in `signoff/pending`, SIGNOFF PASS for signoff/quaspad_channel.toml) by `make datasheet`, with the photon, dead-time and count-rate plots (`make plots`) and a picture of the drawn channel (`make layout-plot`). The counting bench also runs the counter through d_cosim, and its count equals the avalanches at every corner and vex in that run.
+The datasheet, doc/datasheet.md, describes the channel and its counter for their users and gives every row's figure at each corner, generated from CI ad4729c by `make datasheet`, with the photon, dead-time and count-rate plots (`make plots`), a picture of the drawn channel (`make layout-plot`) and the held photon's timing split at each corner. The counting bench also runs the counter through d_cosim, and its count equals the avalanches at every corner and vex in that run.
 
-The drawn channel is 11742 um2 and passes DRC and LVS (`signoff run signoff/quaspad_channel.toml`). On the extracted channel a photon held by the reset waits out the rest of the rearm pulse, which lasts 1.12 ns at slow_hot, so the held photon takes 2.58 ns there. The pulse spreads 1.57 times over the corners, and its short end is bound by the photon held 0.5 ns after the crossing, which lands only 0.08 ns before rearm ends at fast_cold. Three attempts are recorded in doc/design_failures.md; both rows stand in `signoff/pending` with their figures. The crossings of the ranges are in doc/crossings.md, run before the last two resizes (busy set stack and sense output inverter), and miss the same two rows at ss_low_rc and the rearm width at tt_hot_vq_low. The netlist column of spec/values.csv reads "configured" for signoff/quaspad.toml, which here means the channel extracted from build/layout, because the tool names no other netlist for a models configuration (listed in `signoff/pending`).
+A photon held by the reset during rearm is the slowest to quench, because the rest of the pulse adds to its quench time. The quench bench measures the window from the anode falling through V_EX − RD·I_L to the end of rearm on an idle rearm in the same run, and places held photons at its start, middle and 0.9 of it, with one more 50 ps after a later rearm. On revision ad4729c the timer's timeout has cleared 0.35 to 0.76 ns before rearm ends at the five corners, because recovery clears the timer's hold directly, and the recovery latch's node recovery_n rises 0.06 to 0.12 ns after rearm falls (recovery, after its inverter, 0.14 to 0.28 ns). At slow_hot the held photon takes 0.66 ns of rearm after the crossing and 1.63 ns of response (vex 1.5 V). The datasheet's special cases give the split at every corner.
+
+The drawn channel is 11742 um2 and passes DRC and LVS (`signoff run signoff/quaspad_channel.toml`). The area is far over the array's target, which stands in `signoff/pending` with the anode dip after rearm and the array tile that is not built yet.
+
+`signoff run signoff/quaspad.toml --release` was run once, on revision a41e854, whose circuits, layout and benches ad4729c keeps. It ended SIGNOFF FAIL: lock and faults passed (3 of 3), and spec failed 2 of 21 items, both of them pending rows under which nothing failed any more (quench_time and rearm_width, met since the rearm change). Those rows were then removed from `signoff/pending`, and every row of the specification passed in that run, the stretch rows included. The release run was not repeated after the removal. It reported no other item; its notes were the rows shown at one corner with their reasons, the counting pattern's 0 in every mismatch sample, the block benches that no row uses and so were not run, and the project's own commands whose figures are taken as printed (model, logic, flow).
 
 ## Running it
 
