@@ -225,7 +225,7 @@ was eased for any of them.
      - Wire estimates inside the blocks would fail LVS.
      - serious
      - The circuit files lost their estimates and the drawn channel matches them; the channel rows run on its extraction. The netlist column of a models configuration can only read "configured", which is listed as a tool item.
-     - LVS in signoff/quaspad_channel.toml; ``netlist_column`` in ``signoff/pending``.
+     - LVS in signoff/quaspad_channel.toml; the README names each figure's netlist (finding 32).
    * - 28
      - The MIM area budget was wrong.
      - minor

@@ -73,7 +73,7 @@ The drawn channel is 11742 um2 and passes DRC and LVS (`signoff run signoff/quas
 The kit (sky130A under `PDK_ROOT`), ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (under `FLOW_HOME`) and the sign-off tool `signoff` must be on the machine, and Python 3.11 with numpy, matplotlib and pytest, which `.ci/run` installs. The model and its bench need numpy alone: the timer's R·C is read from a straight-line fit of the ramp's slope against its level, so scipy, which the specification lists for the model, is not used. The counting bench compiles the counter in each run folder and runs it inside ngspice through d_cosim, which finds ngspice's installed Icarus library (ivlng) by name. `signoff` is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 ```
-make        # the channel counting photons at the typical corner, figures printed
+make        # the channel counting photons at the typical corner, no mismatch samples, figures printed (about 2 min 20 s on 8 cores)
 make layout # the blocks and the channel drawn by Magic into build/layout
 make test   # CI: script tests, the layout, then signoff run on every configuration in signoff/
 make flow   # the counter through the stock OpenROAD flow into build/flow, as the flow bench runs it
