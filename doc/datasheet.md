@@ -30,7 +30,7 @@ Busy leaves the channel through the level shifter as `out`, and `out` gated by v
 
 The plot shows one photon at rest at tt with vex 3.0 V on the extracted channel, drawn by `make plots` from a fresh `signoff sim signoff/quaspad.toml photon --corner tt` run, whose revision is in its title. The left column is the onset and quench, the middle one the whole hold-off, and the right one the rearm pulse and the recharge. The avalanche current falls through 100 uA about 1.3 ns after onset, and the anode is back at rest about 38 ns after onset.
 
-The channel counts as a non-paralysable counter, whose count rate m at a photon rate n is close to n/(1 + n·τ) for a dead time τ. A photon that lands during the rearm pulse is counted once more when the pulse ends (see Special cases). The count-rate plot compares the model's count under Poisson arrivals with that law and with the transistors' count. It is drawn from doc/countrate.csv, which `make countrate` writes, and its title carries that file's first line, which names the run. In that run (doc/countrate.md, revision 6ba40a0, tt) the model's dead time is 38.52 ns, and on four seeded sequences of 200 arrivals at 5 to 40 Mphoton/s the extracted channel and the model counted the same photons (174, 151, 117 and 79). The points sit up to 3.5% off the curve only because 200 arrivals scatter about the long-run rate. In the sign-off run the model's count is within 1.43% of the transistors' at every corner (count_agreement, table below).
+The channel counts as a non-paralysable counter, whose count rate m at a photon rate n is close to n/(1 + n·τ) for a dead time τ. A photon that lands during the rearm pulse is counted once more when the pulse ends (see Special cases). The count-rate plot compares the model's count under Poisson arrivals with that law and with the transistors' count. It is drawn from doc/countrate.csv, which `make countrate` writes, and its title carries that file's first line, which names the run. In that run (doc/countrate.md, revision 6ba40a0, tt) the model's dead time is 38.52 ns, and on four seeded sequences of 200 arrivals at 5 to 40 Mphoton/s the extracted channel and the model counted the same photons (174, 151, 117 and 79). The points sit up to 3.5% off the curve only because 200 arrivals scatter about the long-run rate. In the sign-off run the model's count is within 0.74% of the transistors' at every corner (count_agreement, table below). The count-rate run was not repeated after the rearm and timer changes of revision ad4729c, so its curve and points are those of revision 6ba40a0.
 
 ![Count rate against photon rate](countrate.png)
 
