@@ -190,9 +190,9 @@ end
 * Every held photon must land inside its rearm and still carry more than
 * 100 uA when the rearm falls.
 let held_kept = window_seen
-if end_late < 0
+if end_cross < 0 or end_half < 0 or end_late < 0
   let held_kept = 0
-  echo "a held photon gave no avalanche, so t_quench_ns is not printed"
+  echo "a held photon's avalanche never fell below 100 uA, so t_quench_ns is not printed"
 end
 if onset_cross < 0 or onset_cross > rearm_fall_cross or monitor_cross <= 0.1
   let held_kept = 0
